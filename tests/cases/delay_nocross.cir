@@ -1,0 +1,17 @@
+delay: a pulse that never crosses zero gives no delay
+* vd = v(outp)-v(outn) rests at -100 mV and rises only to -20 mV after t0.
+* expect: delay_fired = 0
+* expect: absent delay_ns
+.param t0=12n pe=1
+.csparam t0={t0}
+Voutp outp 0 pwl(0 0.5 {t0+1.2n} 0.5 {t0+1.4n} 0.58 {t0+6n} 0.58 {t0+6.2n} 0.5)
+Voutn outn 0 0.6
+.control
+set num_threads=1
+tran 10p 40n
+.endc
+.include ../../benches/lib/delay.inc
+.control
+echo "@case-end"
+.endc
+.end

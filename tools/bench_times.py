@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""Time of each bench of a signoff run, from its run folders.
+
+A run folder spec/BENCH/POINT/ holds run.sp (written as the run starts) and run.log
+(written to its end). Per bench it prints the number of runs, their summed time and the
+wall span from the first start to the last end. A run folder without both files is an
+error: the times would be incomplete.
+"""
+import pathlib
+import sys
+
+
+def bench_times(root):
+    spec = pathlib.Path(root) / "spec"
+    if not spec.is_dir():
+        raise SystemExit(f"bench_times: no folder {spec}: run signoff first")
+    rows = []
+    for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
+        starts, ends, total = [], [], 0.0
+        for run in sorted(p for p in bench.iterdir() if p.is_dir()):
+            deck, log = run / "run.sp", run / "run.log"
+            if not deck.is_file() or not log.is_file():
+                raise SystemExit(f"bench_times: {run} lacks run.sp or run.log")
+            start, end = deck.stat().st_mtime, log.stat().st_mtime
+            starts.append(start)
+            ends.append(end)
+            total += max(0.0, end - start)
+        if starts:
+            rows.append((bench.name, len(starts), total, max(ends) - min(starts)))
+    if not rows:
+        raise SystemExit(f"bench_times: no bench runs under {spec}")
+    return rows
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: bench_times.py BUILD_FOLDER (e.g. build/signoff/snitra)")
+    print(f"{'bench':10s} {'runs':>5s} {'summed s':>10s} {'wall s':>8s}")
+    for name, count, total, wall in bench_times(argv[1]):
+        print(f"{name:10s} {count:5d} {total:10.1f} {wall:8.1f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

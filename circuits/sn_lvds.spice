@@ -24,8 +24,8 @@ XRt cmd cmg vss rsil w=1u l=50u
 * CMFB amp
 XMd1 cmd cmd vdd vdd sg13_lv_pmos w=4u l=0.5u
 XMd2 cmx cmx vdd vdd sg13_lv_pmos w=4u l=0.5u
-XMi1 cmd vref tl vss sg13_lv_nmos w=10u l=0.5u ng=2
-XMi2 cmx cms tl vss sg13_lv_nmos w=10u l=0.5u ng=2
+XMi1 cmd vref tl vss sg13_lv_nmos w=20u l=0.5u ng=4
+XMi2 cmx cms tl vss sg13_lv_nmos w=20u l=0.5u ng=4
 XMt tl vbn vss vss sg13_lv_nmos w=12u l=1u ng=6
 * sense
 XRs1 outp cms vss rsil w=0.5u l=800u

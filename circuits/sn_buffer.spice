@@ -40,7 +40,7 @@ XMPS  dp   vpl  vdd  vdd sg13_lv_pmos w=90u l=0.25u ng=9
 * the mirror input carries ~80 uA in A, ~27 uA in B): five PMOS units behind a PMOS switch.
 XMPAs pas  range_b vdd vdd sg13_lv_pmos w=8u l=0.13u
 XMPA  dp   vbp  pas  vdd sg13_lv_pmos w=40u l=1u ng=5
-* ---- baseline servo trim: ~15 uA nominal, 0 to ~35 uA over the servo node s --------------
+* ---- baseline servo trim: ~27 to 40 uA at tt (op of the buffer bench), 0 to ~60 uA over s --
 * s falls when the mirror's standing current is too large; XMINV then carries less, and the
 * PMOS mirror XMPY/XMPT feeds less into d: negative feedback. The 5 kohm rsil degeneration
 * holds the trim's transconductance near 120 uS over its 0 to 60 uA range.

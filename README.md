@@ -33,3 +33,8 @@ Worst corners are not known yet: no whole run has been read.
 
 The project needs the sign-off command `signoff` (installed on the machine). Only its last line
 SIGNOFF PASS is a sign-off; SIGNOFF OPEN means every failure is on signoff/pending.
+
+## CI time
+One `.ci/run` on a clean clone (8 cores) took 630 s for `make test` and ended SIGNOFF OPEN.
+Wall time per bench (tools/bench_times.py): mc 516 s (240 runs), func 606 s (with the fault's
+rerun), walk 23 s, jitter 30 s, servo 18 s, cmfb 16 s, delay 16 s, pm 6 s, power 5 s, rin 5 s.

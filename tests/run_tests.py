@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==============================================================================
+# run_tests.py -- runs the measurement tests in tests/cases
+# ==============================================================================
 """Runs the measurement tests in tests/cases/ (R6).
 
 Each case is a small ngspice deck, tests/cases/NAME.cir, with synthetic
@@ -50,43 +53,48 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
-CASES = HERE / "cases"
-MISSES = HERE / "misses.txt"
-MAX_JOBS = 4
-DEFAULT_JOBS = 2
-DEFAULT_TIMEOUT = 60.0
-END_MARK = "@case-end"
+# ---- settings ----------------------------------------------------------------
+HERE            = Path(__file__).resolve().parent
+CASES           = HERE / "cases"
+MISSES          = HERE / "misses.txt"
+MAX_JOBS        = 4              # cases at once, at most
+DEFAULT_JOBS    = 2              # house limit, ngspice runs
+DEFAULT_TIMEOUT = 60.0           # seconds a case
+END_MARK        = "@case-end"
 
-DIRECTIVE = re.compile(r"^\*\s*expect:\s*(.*?)\s*$", re.IGNORECASE)
+# ---- line patterns -----------------------------------------------------------
+DIRECTIVE    = re.compile(r"^\*\s*expect:\s*(.*?)\s*$", re.IGNORECASE)
 EXPECT_VALUE = re.compile(
     r"^([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s*\+-\s*(\S+))?$")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
-INTERNAL = re.compile(r"_m_")
-VOID_LINE = re.compile(r"^\s*(Error|error):")
+FIGURE       = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+INTERNAL     = re.compile(r"_m_")                   # meas lines
+VOID_LINE    = re.compile(r"^\s*(Error|error):")   # voids a run
 
 
+# ---- records -----------------------------------------------------------------
 @dataclass
 class Case:
-    name: str
-    path: Path
-    expect: dict[str, tuple[float, float]] = field(default_factory=dict)
-    absent: list[str] = field(default_factory=list)
-    void: bool = False
-    timeout: float = DEFAULT_TIMEOUT
+    name:     str
+    path:     Path
+    expect:   dict[str, tuple[float, float]] = field(default_factory=dict)
+    absent:   list[str] = field(default_factory=list)
+    void:     bool = False
+    timeout:  float = DEFAULT_TIMEOUT
     problems: list[str] = field(default_factory=list)
 
 
 @dataclass
 class Result:
-    case: Case
-    ok: bool
+    case:    Case
+    ok:      bool
     reasons: list[str]
 
 
+# ---- case files --------------------------------------------------------------
 def parse_case(path: Path) -> Case:
     case = Case(name=path.stem, path=path)
     text = path.read_text(errors="replace")
+    # expect lines
     for line in text.splitlines():
         m = DIRECTIVE.match(line)
         if not m:
@@ -120,6 +128,7 @@ def parse_case(path: Path) -> Case:
             if v.group(1) in case.expect:
                 case.problems.append(f"'{v.group(1)}' expected twice")
             case.expect[v.group(1)] = (value, tol)
+    # the case as a whole
     if not case.expect and not case.absent and not case.void:
         case.problems.append("the deck states no expectation")
     for name in case.absent:
@@ -130,6 +139,7 @@ def parse_case(path: Path) -> Case:
     return case
 
 
+# ---- known misses ------------------------------------------------------------
 def read_misses(path: Path) -> tuple[dict[str, str], list[str]]:
     listed: dict[str, str] = {}
     notes: list[str] = []
@@ -149,6 +159,7 @@ def read_misses(path: Path) -> tuple[dict[str, str], list[str]]:
     return listed, notes
 
 
+# ---- running a case ----------------------------------------------------------
 def as_number(text: str) -> float | None:
     words = text.split()
     if not words:
@@ -166,6 +177,7 @@ def run_case(case: Case, ngspice: str, keep: Path | None) -> Result:
     reasons: list[str] = list(case.problems)
     if reasons:
         return Result(case, False, reasons)
+    # own folder, empty .spiceinit
     with tempfile.TemporaryDirectory(prefix=f"snitra-{case.name}-") as tmp:
         tmpdir = Path(tmp)
         (tmpdir / ".spiceinit").write_text("")
@@ -193,6 +205,7 @@ def run_case(case: Case, ngspice: str, keep: Path | None) -> Result:
         keep.mkdir(parents=True, exist_ok=True)
         (keep / f"{case.name}.out").write_text(out)
         (keep / f"{case.name}.err").write_text(err)
+    # exit code, end mark, errors
     rc = proc.returncode
     out_lines = out.splitlines()
     err_lines = err.splitlines()
@@ -213,6 +226,7 @@ def run_case(case: Case, ngspice: str, keep: Path | None) -> Result:
     if not case.void and void_lines:
         reasons.append(f"ngspice reported: {void_lines[0]}")
 
+    # figures against expectations
     figures: dict[str, list[float]] = {}
     for line in out_lines:
         m = FIGURE.match(line)
@@ -246,6 +260,7 @@ def run_case(case: Case, ngspice: str, keep: Path | None) -> Result:
     return Result(case, not reasons, reasons)
 
 
+# ---- command line ------------------------------------------------------------
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("names", nargs="*", help="cases to run (default: all)")
@@ -258,6 +273,7 @@ def main() -> int:
     args = ap.parse_args()
     jobs = max(1, min(MAX_JOBS, args.jobs))
 
+    # cases chosen, misses listed
     paths = sorted(CASES.glob("*.cir"))
     if args.names:
         wanted = set(args.names)
@@ -281,6 +297,7 @@ def main() -> int:
     failed += len(set(args.names) - {p.stem for p in paths}) if args.names else 0
     unlisted += failed
     misses_seen = 0
+    # run and report
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         for res in pool.map(lambda c: run_case(c, ngspice, args.keep), cases):
             name = res.case.name

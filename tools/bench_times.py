@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==============================================================================
+# bench_times.py -- time of each bench of a signoff run
+# ==============================================================================
 """Time of each bench of a signoff run, from its run folders.
 
 A run folder spec/BENCH/POINT/ holds run.sp (written as the run starts) and run.log
@@ -10,6 +13,7 @@ import pathlib
 import sys
 
 
+# ---- reading the run folders -------------------------------------------------
 def bench_times(root):
     spec = pathlib.Path(root) / "spec"
     if not spec.is_dir():
@@ -18,9 +22,11 @@ def bench_times(root):
     for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
         starts, ends, total = [], [], 0.0
         for run in sorted(p for p in bench.iterdir() if p.is_dir()):
+            # both files, or an error
             deck, log = run / "run.sp", run / "run.log"
             if not deck.is_file() or not log.is_file():
                 raise SystemExit(f"bench_times: {run} lacks run.sp or run.log")
+            # written at the run's start and end
             start, end = deck.stat().st_mtime, log.stat().st_mtime
             starts.append(start)
             ends.append(end)
@@ -32,6 +38,7 @@ def bench_times(root):
     return rows
 
 
+# ---- command line ------------------------------------------------------------
 def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: bench_times.py BUILD_FOLDER (e.g. build/signoff/snitra)")

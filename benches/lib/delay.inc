@@ -1,24 +1,22 @@
-* delay.inc -- channel delay at the deck's pe (delay bench; R6)
-*
-* Expects, from the deck, before this file is included:
-*   - a finished transient as the current plot (the deck sets pe = 1), covering
-*     at least [t0-5n, t0+10n] (checked; no figure otherwise);
-*   - top-level nodes outp and outn;
-*   - .param t0=... and .csparam t0={t0} (charge arrival, s).
-* Fire decision from window maxima of v(outp)-v(outn), which always measure:
-*   max over [t0-5n, t0] below -50 mV (at rest, low) and
-*   max over [t0, t0+10n] above +50 mV (fired).
-* Only if it fired: the first rising zero crossing after t0
-* (meas ... when vd=0 rise=1 td=t0), which then must exist inside the fire
-* window.
-* Prints:
-*   fired:      delay_fired = 1   and   delay_ns = (crossing - t0) in ns
-*   not fired:  delay_fired = 0   and no delay_ns
-*   a window not covered, no t0, or a measure that did not succeed: a plain
-*   line saying why, and no figure at all.
-* The meas lines themselves print under delay_m_* names.
+* ==============================================================================
+* delay.inc -- channel delay at the deck's pe (delay bench, R6)
+* ==============================================================================
+* ---- interface ---------------------------------------------------------------
+* reads      t0              vector: .param t0=... and .csparam t0={t0} (s)
+*            v(outp) v(outn) top-level output nodes
+*            current plot    finished transient (the deck sets pe = 1),
+*                            covering [t0-5n, t0+10n] (checked)
+* fired      vd = v(outp)-v(outn); max over [t0-5n, t0]  < -50 mV (rest)
+*                                  max over [t0, t0+10n] > +50 mV (fire)
+* delay      first rising zero crossing of vd after t0, inside [t0, t0+10n]
+* prints     delay_fired = 1   delay_ns = crossing - t0 (ns)
+*            delay_fired = 0   not fired: no delay_ns
+*            delay_m_*         the meas lines themselves
+* no figure  no t0, window not covered, or a measure failed: a plain line
+*            saying why; fired with no crossing in the window: no delay_ns
 .control
 set num_threads=1
+* ---- inputs ------------------------------------------------------------------
 * no value of an earlier step may survive into this one
 unlet delay_m_rest delay_m_fire delay_m_cross delay_vd delay_v_ns
 unlet delay_ta delay_tb delay_tbeg delay_tend
@@ -35,9 +33,10 @@ if $delay_go = 1
     set delay_go = 0
   end
 end
+* ---- windows -----------------------------------------------------------------
 if $delay_go = 1
-  let delay_ta = t0 - 5e-9
-  let delay_tb = t0 + 10e-9
+  let delay_ta   = t0 - 5e-9
+  let delay_tb   = t0 + 10e-9
   let delay_tbeg = vecmin(time)
   let delay_tend = vecmax(time)
   * a max over a window outside the data returns 0 and "succeeds": refuse it
@@ -58,6 +57,7 @@ if $delay_go = 1
     set delay_go = 0
   end
 end
+* ---- fire decision and delay -------------------------------------------------
 if $delay_go = 1
   if (delay_m_rest < -0.05) & (delay_m_fire > 0.05)
     echo "delay_fired = 1"

@@ -1,22 +1,23 @@
-* fired.inc -- did one transient fire the channel?  (func bench; R1, R6)
-*
-* Expects, from the deck, before this file is included:
-*   - a finished transient as the current plot, covering at least
-*     [t0-5n, t0+65n] (the include checks this and prints no figure otherwise);
-*   - top-level nodes outp and outn (the channel's differential output);
-*   - .param t0=... and .csparam t0={t0} (charge arrival, s), so that t0 is
-*     a vector here.
-* Measures v(outp)-v(outn) by window maxima, which always measure when the
-* window lies inside the transient:
-*   vrest = max over [t0-5n, t0]      (must stay low:  < -50 mV)
-*   vfire = max over [t0, t0+10n]     (must go high:   > +50 mV)
-*   vlate = max over [t0+60n, t0+65n] (low again:      < -50 mV)
-* Prints, only when all three measures succeeded:
-*   vrest_mv = X   vfire_mv = X   vlate_mv = X   fired = 0|1
-* Otherwise it prints a plain line saying why, and no figure (the row then
-* fails as missing).  The meas lines themselves print under fired_m_* names.
+* ==============================================================================
+* fired.inc -- did one transient fire the channel? (func bench, R1/R6)
+* ==============================================================================
+* ---- interface ---------------------------------------------------------------
+* reads      t0              vector: .param t0=... and .csparam t0={t0} (s)
+*            v(outp) v(outn) top-level nodes, the differential output
+*            current plot    finished transient over [t0-5n, t0+65n] (checked)
+* measures   vd = v(outp)-v(outn), window maxima (they always measure
+*            when the window lies inside the transient):
+*              vrest  max over [t0-5n, t0]       low:       < -50 mV
+*              vfire  max over [t0, t0+10n]      high:      > +50 mV
+*              vlate  max over [t0+60n, t0+65n]  low again: < -50 mV
+* prints     vrest_mv vfire_mv vlate_mv, fired = 0|1
+*            (only when all three measures succeeded)
+*            fired_m_*       the meas lines themselves
+* no figure  no t0, window not covered, or a measure failed: a plain line
+*            saying why (the row then fails as missing)
 .control
 set num_threads=1
+* ---- inputs ------------------------------------------------------------------
 * no value of an earlier step may survive into this one
 unlet fired_m_rest fired_m_fire fired_m_late fired_vd
 unlet fired_rest_mv fired_fire_mv fired_late_mv
@@ -34,11 +35,12 @@ if $fired_go = 1
     set fired_go = 0
   end
 end
+* ---- windows -----------------------------------------------------------------
 if $fired_go = 1
-  let fired_ta = t0 - 5e-9
-  let fired_tb = t0 + 10e-9
-  let fired_tc = t0 + 60e-9
-  let fired_td = t0 + 65e-9
+  let fired_ta   = t0 - 5e-9
+  let fired_tb   = t0 + 10e-9
+  let fired_tc   = t0 + 60e-9
+  let fired_td   = t0 + 65e-9
   let fired_tbeg = vecmin(time)
   let fired_tend = vecmax(time)
   * a max over a window outside the data returns 0 and "succeeds": refuse it
@@ -47,6 +49,7 @@ if $fired_go = 1
     set fired_go = 0
   end
 end
+* ---- measures and fire decision ----------------------------------------------
 if $fired_go = 1
   let fired_vd = v(outp) - v(outn)
   meas tran fired_m_rest max fired_vd from=fired_ta to=t0

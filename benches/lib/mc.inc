@@ -1,28 +1,32 @@
-* mc.inc -- one mismatch sample: does it fire at 1.0 and 0.3 PE, and where is
-* its threshold (mc bench; R6, R8).  The seed is the tool's: no setseed here.
-*
-* Expects, from the deck, before this file is included:
-*   - .param pe=... (set here by alterparam and reset; left at the last step);
-*   - .param t0=5n and .csparam t0={t0} (charge arrival, s);
-*   - top-level nodes outp and outn;
-*   - string variables mc_step and mc_stop (e.g. set mc_step = 5p,
-*     set mc_stop = 15n): each step runs "tran $mc_step $mc_stop" itself, at
-*     most 15 ns (R8), and must cover [t0-5n, t0+10n] (checked).
-* Fired, each step: max of v(outp)-v(outn) over [t0-5n, t0] below -50 mV and
-* max over [t0, t0+10n] above +50 mV (no return-to-low test here).
-* Steps: pe = 1.0, then 0.3; they bracket the threshold.  If 1.0 did not fire,
-* one run at 2.0 (bracket 1.0 to 2.0); if 0.3 fired, one run at 0.05 (bracket
-* 0.05 to 0.3).  Then five bisection steps on pe inside the bracket: a step that
-* fires moves the upper end down to it, else the lower end up to it.
-* Prints:
-*   fires_1pe = 0|1    vfire1_mv = X   (max over the fire window, 1.0 PE)
-*   fires_0p3pe = 0|1  vfire03_mv = X  (the same at 0.3 PE)
-*   thr_pe = X         middle of the final bracket, only when all steps measured
-* and a plain "mc.inc:" line per step; with no bracket or a step that did not
-* measure, a plain line saying why and no thr_pe.  Each transient's plot is
-* destroyed once read.  The meas lines print under mc_m_* names.
+* ==============================================================================
+* mc.inc -- one mismatch sample's firing and threshold (mc bench, R6/R8)
+* ==============================================================================
+* ---- interface ---------------------------------------------------------------
+* reads      pe              .param; set here by alterparam and reset,
+*                            left at the last step's value
+*            t0              .param t0=5n and .csparam t0={t0} (s)
+*            v(outp) v(outn) top-level nodes
+*            mc_step mc_stop string variables (e.g. 5p, 15n): each step
+*                            runs "tran $mc_step $mc_stop" itself, at most
+*                            15 ns (R8; longer prints a note), covering
+*                            [t0-5n, t0+10n] (checked)
+* fired      vd = v(outp)-v(outn); max over [t0-5n, t0]  < -50 mV
+*                                  max over [t0, t0+10n] > +50 mV
+*            (no return-to-low test here)
+* prints     fires_1pe = 0|1    vfire1_mv = X   fire-window max at 1.0 PE
+*            fires_0p3pe = 0|1  vfire03_mv = X  the same at 0.3 PE
+*            thr_pe = X         middle of the final bracket, only when
+*                               all steps measured
+*            mc.inc: ...        a plain line per step
+*            mc_m_*             the meas lines
+* no figure  no mc_step, mc_stop or t0: a plain line, no figures
+*            no bracket, or a step that did not measure: a plain line
+*            saying why and no thr_pe
+* seed       the tool's: no setseed here
+* plots      each transient's plot destroyed once read
 .control
 set num_threads=1
+* ---- inputs ------------------------------------------------------------------
 set mc_go = 1
 if $?mc_step = 0
   echo "mc.inc: the deck sets no variable mc_step; no figures"
@@ -45,12 +49,21 @@ if $mc_have = 0
   echo "mc.inc: no vector t0 (the deck needs a .csparam of t0); no figures"
   set mc_go = 0
 end
-* state: 1 run 1.0 PE, 2 run 0.3 PE, 3 run 2.0 PE, 4 run 0.05 PE, 5 bisect,
-* 9 stop; mc_nbis counts bisection steps done, mc_lo and mc_hi bracket.
+* ---- steps -------------------------------------------------------------------
+* pe = 1.0, then 0.3: they bracket the threshold
+* neither fired: one run at 2.0 (bracket 1.0 to 2.0)
+* both fired: one run at 0.05 (bracket 0.05 to 0.3)
+* then five bisection steps on pe inside the bracket: a step that fires
+* moves the upper end down to it, else the lower end up to it
+* mc_state  1 run 1.0 PE   2 run 0.3 PE   3 run 2.0 PE   4 run 0.05 PE
+*           5 bisect       9 stop
+* mc_nbis   bisection steps done
+* mc_lo     bracket, lower end
+* mc_hi     bracket, upper end
 set mc_state = 1
-set mc_nbis = 0
-set mc_lo = 0
-set mc_hi = 0
+set mc_nbis  = 0
+set mc_lo    = 0
+set mc_hi    = 0
 if $mc_go = 0
   set mc_state = 9
 end
@@ -73,7 +86,8 @@ while $mc_state < 9
     set mc_pe = "$&mc_x"
     unlet mc_x
   end
-  * ---- one transient at pe = mc_pe; leaves mc_ok, mc_f (0|1), mc_vf (mV)
+  * ---- one transient at pe = mc_pe -------------------------------------------
+  * leaves mc_ok, mc_f (0|1), mc_vf (mV)
   set mc_ok = 1
   set mc_prev = "$curplot"
   alterparam pe = $mc_pe
@@ -95,8 +109,8 @@ while $mc_state < 9
   if $mc_ok = 1
     * no value of an earlier step may survive into this one
     unlet mc_m_rest mc_m_fire mc_vd mc_ta mc_tb mc_tbeg mc_tend mc_v
-    let mc_ta = t0 - 5e-9
-    let mc_tb = t0 + 10e-9
+    let mc_ta   = t0 - 5e-9
+    let mc_tb   = t0 + 10e-9
     let mc_tbeg = vecmin(time)
     let mc_tend = vecmax(time)
     if (mc_ta < mc_tbeg) | (mc_tb > mc_tend * (1 + 1e-9))
@@ -129,7 +143,7 @@ while $mc_state < 9
   if $mc_same = 1
     destroy $curplot
   end
-  * ---- next state
+  * ---- next state ------------------------------------------------------------
   if $mc_ok = 0
     echo "mc.inc: stopped at pe $mc_pe; no further figures"
     set mc_state = 9
@@ -195,6 +209,7 @@ while $mc_state < 9
     end
   end
 end
+* ---- threshold ---------------------------------------------------------------
 if $mc_nbis = 5
   let mc_x = ($mc_lo + $mc_hi) / 2
   echo "mc.inc: final bracket $mc_lo to $mc_hi PE"

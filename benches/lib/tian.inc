@@ -1,18 +1,31 @@
-* tian.inc -- loop gain by double injection (Tian; Middlebrook), with no ideal
-* source inside the circuit: the loop is broken at a kit resistor R (an rsil
-* inside the block) between node A (driving side) and node B (driven side).
-*
-* Expects, from the deck, before this file is included:
-*   - Iv <A> <B> dc 0 ac 0   current source from A to B: the Norton equivalent
-*                            of a series voltage V = Iv*R on the B side of R
-*   - Ii 0 <B> dc 0 ac 0     shunt current injected into B
-*     (no other AC source may be non-zero while this file runs);
-*   - string variables tian_a and tian_b: the node names A and B (may be
-*     hierarchical, e.g. x1.xbuf.ga); v(A) and v(B) must be saved;
-*   - a vector tian_r: R in ohm (the deck measures it on a twin rsil of the
-*     same size at the same corner), visible when this file starts;
-*   - variables tian_fstart, tian_fstop (Hz) and tian_ppd (points per decade).
-*
+* ==============================================================================
+* tian.inc -- loop gain by double injection (Tian; Middlebrook)
+* ==============================================================================
+* ---- interface ---------------------------------------------------------------
+* loop break  at a kit resistor R (an rsil inside the block) between node A
+*             (driving side) and node B (driven side); no ideal source
+*             inside the circuit
+* deck holds  Iv <A> <B> dc 0 ac 0    current source from A to B: the Norton
+*                                     equivalent of a series voltage V = Iv*R
+*                                     on the B side of R
+*             Ii 0 <B> dc 0 ac 0      shunt current injected into B
+*             (no other AC source may be non-zero while this file runs)
+* reads       tian_a tian_b           node names A and B (may be hierarchical,
+*                                     e.g. x1.xbuf.ga); v(A), v(B) saved
+*             tian_r                  vector, R in ohm, visible when this file
+*                                     starts (the deck measures it on a twin
+*                                     rsil of the same size at the same corner)
+*             tian_fstart tian_fstop  sweep ends (Hz)
+*             tian_ppd                points per decade
+* prints      pm_deg = 180 + phase of T at the crossing (deg)
+*             fc_mhz = crossover frequency (MHz)
+* no figure   |T| never crosses 1 in the sweep, or inputs missing: a plain
+*             line saying so, no pm_deg / fc_mhz
+*             a sweep not starting near the positive real axis of T
+*             (Re T > 0, |T| > 1): no pm_deg
+* leaves      both sources at ac 0; the deck's units setting restored
+*             (phases in radians while this file runs)
+* ---- method ------------------------------------------------------------------
 * Signs.  With the Norton source Iv = V/R pushed from A into B, the branch A-R-B
 * carries (vA - vB + V)/R: it is R in series with V, V raising the B end.  So
 * the return side of V (toward R and A) sits at v(B) - V, the forward side
@@ -22,16 +35,13 @@
 * driving side through R, and i_forward = i_return + Ii goes into B's side:
 *   Ti = -i_return / i_forward             (run 2: Iv ac 0, Ii ac 1)
 *   T  = (Tv*Ti - 1) / (Tv + Ti + 2)       (1/(1+T) = 1/(1+Tv) + 1/(1+Ti))
-* For a negative-feedback loop T > 0 at low frequency: the sweep must start
-* where T is near the positive real axis (Re T > 0, |T| > 1), else no pm_deg.
+* For a negative-feedback loop T > 0 at low frequency.
 * Phase: principal value at tian_fstart, then unwrapped point by point (cph).
 * The first falling crossing of |T| = 1 is interpolated linearly in
 * log f against log |T| (and the phase linearly in log f).
-* Prints pm_deg = 180 + phase of T at the crossing (deg) and fc_mhz, or, when
-* |T| never crosses 1 in the sweep (or the inputs are missing), a plain line
-* saying so and no pm_deg / fc_mhz.  Leaves both sources at ac 0.
 .control
 set num_threads=1
+* ---- inputs ------------------------------------------------------------------
 set tian_go = 1
 if $?tian_a = 0
   echo "tian.inc: the deck sets no variable tian_a; no figures"
@@ -74,7 +84,8 @@ if $?units
   unset units
 end
 if $tian_go = 1
-  * ---- run 1: series voltage V = Iv*R through the Norton source
+  * ---- run 1: series voltage V = Iv*R ----------------------------------------
+  * through the Norton source
   let tian_x = 1 / $tian_rs
   set tian_ivs = "$&tian_x"
   unlet tian_x
@@ -95,7 +106,7 @@ if $tian_go = 1
   let tian_v = $tian_ivs * $tian_rs
   let tian_vb1 = v($tian_b)
   let tian_tv = -(tian_vb1 - tian_v) / tian_vb1
-  * ---- run 2: shunt current into B
+  * ---- run 2: shunt current into B -------------------------------------------
   alter Iv acmag = 0
   alter Ii acmag = 1
   set tian_prev = "$curplot"
@@ -107,6 +118,7 @@ if $tian_go = 1
     set tian_go = 0
   end
 end
+* ---- loop gain ---------------------------------------------------------------
 if $tian_go = 1
   let tian_ir = (v($tian_a) - v($tian_b)) / $tian_rs
   let tian_ti = -tian_ir / (tian_ir + 1)
@@ -128,6 +140,7 @@ if $tian_go = 1
     set tian_go = 0
   end
 end
+* ---- crossover and margin ----------------------------------------------------
 if $tian_go = 1
   * first falling crossing of |T| = 1
   let tian_k = 0
@@ -169,6 +182,7 @@ if $tian_go = 1
     echo "tian.inc: note, |T| rises above 1 again later in the sweep"
   end
 end
+* ---- restore -----------------------------------------------------------------
 * leave the probes silent
 alter Iv acmag = 0
 alter Ii acmag = 0

@@ -1,23 +1,28 @@
-* walk.inc -- delay at 1, 2 and 4 photoelectrons and their spread (walk bench)
-*
-* Expects, from the deck, before this file is included:
-*   - .param pe=... (this file sets it by alterparam pe=1, 2, 4 and reset;
-*     it leaves pe at 4);
-*   - .param t0=... and .csparam t0={t0} (charge arrival, s);
-*   - top-level nodes outp and outn;
-*   - string variables walk_step and walk_stop (e.g. set walk_step = 5p,
-*     set walk_stop = 20n): this file runs "tran $walk_step $walk_stop" itself,
-*     which must cover [t0-5n, t0+10n] (checked).
-* For each pe, as in delay.inc: fired from window maxima of v(outp)-v(outn)
-* (max over [t0-5n, t0] below -50 mV, max over [t0, t0+10n] above +50 mV),
-* and only if fired the first rising zero crossing after t0 (when vd=0,
-* rise=1, td=t0).  Each transient's plot is destroyed once read.
-* Prints delay1_ns, delay2_ns, delay4_ns for each pe that fired and measured,
-* and walk_ns = largest minus smallest of the three only if all three did;
-* for a pe that did not fire or measure, a plain line saying so and no figure.
-* The meas lines themselves print under walk_m_* names.
+* ==============================================================================
+* walk.inc -- delay at 1/2/4 PE and its spread (walk bench)
+* ==============================================================================
+* ---- interface ---------------------------------------------------------------
+* reads      pe                  .param; set here by alterparam pe = 1, 2, 4
+*                                and reset, left at 4
+*            t0                  .param t0=... and .csparam t0={t0} (s)
+*            v(outp) v(outn)     top-level nodes
+*            walk_step walk_stop string variables (e.g. 5p, 20n): this file
+*                                runs "tran $walk_step $walk_stop" itself,
+*                                covering [t0-5n, t0+10n] (checked)
+* each pe    as in delay.inc: fired from window maxima of vd = v(outp)-v(outn)
+*            (max over [t0-5n, t0] < -50 mV, max over [t0, t0+10n] > +50 mV);
+*            only if fired, the first rising zero crossing after t0
+* prints     delay1_ns delay2_ns delay4_ns   crossing - t0 (ns), each pe that
+*                                            fired and measured
+*            walk_ns                         largest minus smallest, only if
+*                                            all three did
+*            walk_m_*                        the meas lines
+* no figure  a pe that did not fire or measure: a plain line saying so
+*            no walk_step, walk_stop or t0: a plain line, no figures
+* plots      each transient's plot destroyed once read
 .control
 set num_threads=1
+* ---- inputs ------------------------------------------------------------------
 set walk_go = 1
 if $?walk_step = 0
   echo "walk.inc: the deck sets no variable walk_step; no figures"
@@ -32,7 +37,8 @@ if $walk_have = 0
   echo "walk.inc: no vector t0 (the deck needs a .csparam of t0); no figures"
   set walk_go = 0
 end
-* number of pe values that gave a delay
+* ---- one transient per pe ----------------------------------------------------
+* pe values that gave a delay
 set walk_n = 0
 if $walk_go = 1
   foreach walk_pe 1 2 4
@@ -58,8 +64,8 @@ if $walk_go = 1
       * no value of an earlier step may survive into this one
       unlet walk_m_rest walk_m_fire walk_m_cross walk_vd walk_v_ns
       unlet walk_ta walk_tb walk_tbeg walk_tend
-      let walk_ta = t0 - 5e-9
-      let walk_tb = t0 + 10e-9
+      let walk_ta   = t0 - 5e-9
+      let walk_tb   = t0 + 10e-9
       let walk_tbeg = vecmin(time)
       let walk_tend = vecmax(time)
       if (walk_ta < walk_tbeg) | (walk_tb > walk_tend * (1 + 1e-9))
@@ -110,6 +116,7 @@ if $walk_go = 1
     end
   end
 end
+* ---- spread ------------------------------------------------------------------
 if $walk_go = 1
   if $walk_n = 3
     * the plot now current may be any; these are plain numbers

@@ -1,27 +1,35 @@
-mc: fires even at 0.05 PE: no bracket, no thr_pe
+* ==============================================================================
+* mc_always -- fires even at 0.05 PE: no bracket, no thr_pe
+* ==============================================================================
+* ---- stand-in ----------------------------------------------------------------
 * Behavioural stand-in for one mismatch sample (test deck only): the output
 * fires when pe exceeds thr.  s(t) is 0 at rest and 1 from t0+1n to t0+5n;
 *   vd = v(outp)-v(outn) = vrest + (vpk - vrest) s(t),  vpk = 50 mV + 0.4 V (pe - thr)
 * so the fire window's maximum is max(vrest, vpk), above +50 mV exactly when
 * pe > thr.  Here thr = 0.02, vrest = -0.1 V.  The expected bisection is worked
 * out beside each figure.
-* expect: fires_1pe = 1
+* ---- expected ----------------------------------------------------------------
+* expect: fires_1pe   = 1
 * expect: fires_0p3pe = 1
-* expect: vfire1_mv = 442 +- 0.5
-* expect: vfire03_mv = 162 +- 0.5
+* expect: vfire1_mv   = 442 +- 0.5
+* expect: vfire03_mv  = 162 +- 0.5
 * expect: absent thr_pe
+* ---- netlist -----------------------------------------------------------------
 .param t0=5n pe=1 thr=0.02 vrest=-0.1
 .param vpk = {0.05 + 0.4*(pe - thr)}
 .csparam t0={t0}
-Vs s 0 pwl(0 0 {t0+0.5n} 0 {t0+1n} 1 {t0+5n} 1 {t0+6n} 0)
+Vs s    0 pwl(0 0 {t0+0.5n} 0 {t0+1n} 1 {t0+5n} 1 {t0+6n} 0)
 Bp outp 0 V = 0.6 + 0.5*(vrest + (vpk - vrest)*V(s))
 Bn outn 0 V = 0.6 - 0.5*(vrest + (vpk - vrest)*V(s))
+* ---- run ---------------------------------------------------------------------
 .control
 set num_threads=1
 set mc_step = 5p
 set mc_stop = 15n
 .endc
+* measurement under test
 .include ../../benches/lib/mc.inc
+* end mark
 .control
 echo "@case-end"
 .endc

@@ -1,29 +1,37 @@
-mc: threshold 0.62 PE inside the bracket [0.3, 1.0]
+* ==============================================================================
+* mc_mid -- threshold 0.62 PE inside the bracket [0.3, 1.0]
+* ==============================================================================
+* ---- stand-in ----------------------------------------------------------------
 * Behavioural stand-in for one mismatch sample (test deck only): the output
 * fires when pe exceeds thr.  s(t) is 0 at rest and 1 from t0+1n to t0+5n;
 *   vd = v(outp)-v(outn) = vrest + (vpk - vrest) s(t),  vpk = 50 mV + 0.4 V (pe - thr)
 * so the fire window's maximum is max(vrest, vpk), above +50 mV exactly when
 * pe > thr.  Here thr = 0.62, vrest = -0.1 V.  The expected bisection is worked
 * out beside each figure.
-* expect: fires_1pe = 1
+* ---- expected ----------------------------------------------------------------
+* expect: fires_1pe   = 1
 * expect: fires_0p3pe = 0
-* expect: vfire1_mv = 202 +- 0.5
-* expect: vfire03_mv = -78 +- 0.5
+* expect: vfire1_mv   = 202       +- 0.5
+* expect: vfire03_mv  = -78       +- 0.5
 * steps 0.65 f, 0.475, 0.5625, 0.60625, 0.628125 f: bracket 0.60625 to 0.628125
 * (four steps would give 0.584375, six 0.6226563)
-* expect: thr_pe = 0.6171875 +- 0.0001
+* expect: thr_pe      = 0.6171875 +- 0.0001
+* ---- netlist -----------------------------------------------------------------
 .param t0=5n pe=1 thr=0.62 vrest=-0.1
 .param vpk = {0.05 + 0.4*(pe - thr)}
 .csparam t0={t0}
-Vs s 0 pwl(0 0 {t0+0.5n} 0 {t0+1n} 1 {t0+5n} 1 {t0+6n} 0)
+Vs s    0 pwl(0 0 {t0+0.5n} 0 {t0+1n} 1 {t0+5n} 1 {t0+6n} 0)
 Bp outp 0 V = 0.6 + 0.5*(vrest + (vpk - vrest)*V(s))
 Bn outn 0 V = 0.6 - 0.5*(vrest + (vpk - vrest)*V(s))
+* ---- run ---------------------------------------------------------------------
 .control
 set num_threads=1
 set mc_step = 5p
 set mc_stop = 15n
 .endc
+* measurement under test
 .include ../../benches/lib/mc.inc
+* end mark
 .control
 echo "@case-end"
 .endc

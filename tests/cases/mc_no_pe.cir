@@ -1,26 +1,34 @@
-mc: a deck without the parameter pe must void the run
+* ==============================================================================
+* mc_no_pe -- a deck without parameter pe must void the run
+* ==============================================================================
+* ---- stand-in ----------------------------------------------------------------
 * Behavioural stand-in for one mismatch sample (test deck only): the output
 * fires when pe exceeds thr.  s(t) is 0 at rest and 1 from t0+1n to t0+5n;
 *   vd = v(outp)-v(outn) = vrest + (vpk - vrest) s(t),  vpk = 50 mV + 0.4 V (npe - thr)
 * so the fire window's maximum is max(vrest, vpk), above +50 mV exactly when
 * pe > thr.  Here thr = 0.62, vrest = -0.1 V.  The expected bisection is worked
 * out beside each figure.
+* ---- expected ----------------------------------------------------------------
 * The stand-in's parameter is called npe, not pe: alterparam pe fails (an
 * ngspice error, so the sign-off tool voids the run), and every step would
 * otherwise measure the same circuit.
 * expect: void
+* ---- netlist -----------------------------------------------------------------
 .param t0=5n npe=1 thr=0.62 vrest=-0.1
 .param vpk = {0.05 + 0.4*(npe - thr)}
 .csparam t0={t0}
-Vs s 0 pwl(0 0 {t0+0.5n} 0 {t0+1n} 1 {t0+5n} 1 {t0+6n} 0)
+Vs s    0 pwl(0 0 {t0+0.5n} 0 {t0+1n} 1 {t0+5n} 1 {t0+6n} 0)
 Bp outp 0 V = 0.6 + 0.5*(vrest + (vpk - vrest)*V(s))
 Bn outn 0 V = 0.6 - 0.5*(vrest + (vpk - vrest)*V(s))
+* ---- run ---------------------------------------------------------------------
 .control
 set num_threads=1
 set mc_step = 5p
 set mc_stop = 15n
 .endc
+* measurement under test
 .include ../../benches/lib/mc.inc
+* end mark
 .control
 echo "@case-end"
 .endc

@@ -1,44 +1,55 @@
-tian: poles further apart, coarser sweep, deck in degrees
+* ==============================================================================
+* tian_wide -- poles further apart, coarser sweep, deck in degrees
+* ==============================================================================
+* ---- loop --------------------------------------------------------------------
 * A loop of VCCS and RC elements, broken at Rbrk between node a (driving side)
 * and node b (driven side), two levels down (x1.xl.a, x1.xl.b):
 *   b -> G1 (1 mS, inverting) -> n1 (100k || 10p) -> G2 (1 mS) -> a (10k || 0.2p)
 *   -> Rbrk 1k -> b (2k || 0.5p)
 * Return ratio of G2, loading of both sides included (s = j 2 pi f):
 *   T = gm1 gm2 Z1 Za Zb / (Rbrk + Zb),  Za = Z2 || (Rbrk + Zb)
-* (T0 = 153.8 with gm2 = 1 mS); crossover and margin solved from it by hand
+* (T0 = 153.8 with gm2 = 1 mS); crossover and margin solved from the formula
 * (bisection on |T| = 1, phase unwrapped from 1 kHz).  Tv alone would read
 * T0 near 1000: a combination or sign slip moves both figures far.
+* ---- expected ----------------------------------------------------------------
 * expect: pm_deg = 79.14 +- 0.3
 * expect: fc_mhz = 24.10 +- 0.15
+* ---- netlist -----------------------------------------------------------------
+* loop core
 .subckt lcore
-G1 n1 0 b 0 1m
-R1 n1 0 100k
-C1 n1 0 10p
-G2 0 a n1 0 1m
-R2 a 0 10k
-C2 a 0 0.2p
-Rbrk a b 1k
-Rb b 0 2k
-Cb b 0 0.5p
+G1   n1 0 b  0 1m
+R1   n1 0      100k
+C1   n1 0      10p
+G2   0  a n1 0 1m
+R2   a  0      10k
+C2   a  0      0.2p
+Rbrk a  b      1k
+Rb   b  0      2k
+Cb   b  0      0.5p
 .ends
+* two levels down
 .subckt lwrap
 xl lcore
 .ends
 x1 lwrap
+* loop-break probes
 Iv x1.xl.a x1.xl.b dc 0 ac 0
-Ii 0 x1.xl.b dc 0 ac 0
+Ii 0       x1.xl.b dc 0 ac 0
+* ---- run ---------------------------------------------------------------------
 .control
 set num_threads=1
-set tian_a = x1.xl.a
-set tian_b = x1.xl.b
-let tian_r = 1000
+set tian_a      = x1.xl.a
+set tian_b      = x1.xl.b
+let tian_r      = 1000
 set tian_fstart = 1k
-set tian_fstop = 1g
-set tian_ppd = 20
+set tian_fstop  = 1g
+set tian_ppd    = 20
 * the deck works in degrees: the include must not read its phase as radians
 set units = degrees
 .endc
+* measurement under test
 .include ../../benches/lib/tian.inc
+* end mark
 .control
 * the deck's setting survives the include: atan(1) reads 45 in degrees
 let tw_q = atan(1)

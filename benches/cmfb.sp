@@ -1,53 +1,45 @@
-* sn_lvds bench: CMFB loop phase margin (Tian), common mode, swing, supply current, delay
-*
-* One driver, fed from {vdd}; sn_bias gives vbn and vbp from 10 uA pushed into iref (a current
-* source with 100 Mohm beside it). din/dinb come through 1 kohm from CMOS levels: dc values for
-* the operating points and the loop runs, a pulse with 100 ps edges for the transient. Load: 100 ohm
-* between outp and outn, 2 pF of pad from each to ground.
-*
-* The CMFB loop is broken at x1.xrt, the rsil between the CMFB amplifier's output (the diode of its
-* mirror, x1.cmd = A, the driving end) and the gates of the steered PMOS sources (x1.cmg = B, the
-* driven end). Iv and Ii are the Norton-form injections of lib/tian.inc; xtw is a twin of xrt whose
-* resistance, measured at the operating point, is tian_r.
-*
-* Prints, for din high (state 1) and din low (state 2): pm_deg, fc_mhz (lib/tian.inc), and from a
-* transient, never an operating point: vcm_v (average of (outp+outn)/2), vod_mv (|outp-outn|),
-* idd_ma (average current from the driver's own supply). delay_ns: din pin at vdd/2 to the zero
-* crossing of outp-outn, the larger of the two edges. A figure whose measures fail is not printed.
+* ==============================================================================
+* cmfb -- sn_lvds common-mode loop, levels, supply and delay
+* ==============================================================================
 .include ../circuits/sn_bias.spice
 .include ../circuits/sn_lvds.spice
 .param vdd=1.2
 .options method=gear reltol=1e-4
 
-Vdd   vdd   0 {vdd}
-Vdrv  vddrv 0 {vdd}
-Iref  vdd iref dc 10u
-Rref  iref 0 100meg
+* ---- supplies and bias -------------------------------------------------------
+Vdd   vdd   0     {vdd}                         $ sn_bias
+Vdrv  vddrv 0     {vdd}                         $ driver alone
+Iref  vdd   iref  dc 10u                        $ 10 uA reference
+Rref  iref  0     100meg                        $ DC path
 x0    iref vbn vbnc vbp vbpc vdd 0 sn_bias
 
-* din high from 0 to 100 ns (state 1), low from 100 to 200 ns (state 2), high again after
-Vdin  dsrc  0 dc {vdd} pulse({vdd} 0 100n 100p 100p 100n 400n)
-Rdin  dsrc  din  1k
-Vdinb dbsrc 0 dc 0     pulse(0 {vdd} 100n 100p 100p 100n 400n)
-Rdinb dbsrc dinb 1k
+* ---- inputs ------------------------------------------------------------------
+* din high to 100 ns (state 1), low to 200 ns (state 2), then high
+Vdin  dsrc  0     dc {vdd} pulse({vdd} 0 100n 100p 100p 100n 400n)
+Rdin  dsrc  din   1k                            $ discriminator output
+Cdin  din   0     10f                           $ dout wire
+Vdinb dbsrc 0     dc 0     pulse(0 {vdd} 100n 100p 100p 100n 400n)
+Rdinb dbsrc dinb  1k                            $ discriminator output
+Cdinb dinb  0     10f                           $ doutb wire
 
+* ---- driver and load ---------------------------------------------------------
 x1    din dinb outp outn vbn vbp vddrv 0 sn_lvds
-Rl    outp outn 100
-Cp    outp 0 2p
-Cn    outn 0 2p
+Rl    outp  outn  100                           $ line termination
+Cp    outp  0     2p                            $ pad
+Cn    outn  0     2p                            $ pad
 
-* loop-break probes (silent outside lib/tian.inc) and the twin of x1.xrt
-Iv    x1.cmd x1.cmg dc 0 ac 0
-Ii    0 x1.cmg dc 0 ac 0
-Vtw   tw 0 dc 10m
-Xtw   tw 0 0 rsil w=1u l=50u
+* ---- loop break --------------------------------------------------------------
+* silent outside lib/tian.inc; Xtw is the twin of x1.xrt
+Iv    x1.cmd x1.cmg dc 0 ac 0                   $ series injection
+Ii    0     x1.cmg  dc 0 ac 0                   $ shunt injection
+Vtw   tw    0     dc 10m                        $ measures tian_r
+Xtw   tw    0     0  rsil w=1u l=50u            $ size of x1.xrt
 
 .control
 set num_threads=1
-* no transient operating-point fallback: a failed operating point stops the run
-optran 1 1 1 0 1u 0
-set bench_ok = 1
-* ---- transient: both states and both edges
+* no transient operating-point fallback
+optran 1 1 1 0 0 0
+* ---- transient: both states, both edges --------------------------------------
 tran 10p 220n
 let vcm = (v(outp) + v(outn)) / 2
 let vd = v(outp) - v(outn)
@@ -64,8 +56,16 @@ meas tran m_tin1 when v(din)=vhalf fall=1
 meas tran m_tx1 when vd=0 fall=1
 meas tran m_tin2 when v(din)=vhalf rise=1
 meas tran m_tx2 when vd=0 rise=1
-* ---- state 1 at the operating point: the break resistor and the loop
+* ---- state 1: operating point and loop ---------------------------------------
+* isink_ma     sink current at the op
+* isrc_ma      fixed plus steered source at the op
+* pm_deg       lib/tian.inc, break at x1.xrt (A x1.cmd, B x1.cmg)
+* fc_mhz       crossover of the same loop gain
 op
+let isnk = abs(@n.x1.xmsk.nsg13_lv_nmos[ids]) * 1e3
+let isrc = (abs(@n.x1.xmsf.nsg13_lv_pmos[ids]) + abs(@n.x1.xmss.nsg13_lv_pmos[ids])) * 1e3
+echo "isink_ma = $&isnk"
+echo "isrc_ma = $&isrc"
 let tian_r = 10m / (-i(vtw))
 set tian_a = "x1.cmd"
 set tian_b = "x1.cmg"
@@ -75,15 +75,23 @@ set tian_ppd = 40
 .endc
 .include lib/tian.inc
 .control
-* ---- state 2: din low
+* ---- state 2: din low --------------------------------------------------------
 alter vdin dc = 0
 alter vdinb dc = $vdd_s
 op
+let isnk = abs(@n.x1.xmsk.nsg13_lv_nmos[ids]) * 1e3
+let isrc = (abs(@n.x1.xmsf.nsg13_lv_pmos[ids]) + abs(@n.x1.xmss.nsg13_lv_pmos[ids])) * 1e3
+echo "isink_ma = $&isnk"
+echo "isrc_ma = $&isrc"
 let tian_r = 10m / (-i(vtw))
 .endc
 .include lib/tian.inc
 .control
-* ---- figures, each only when its measures exist
+* ---- figures, each only when its measures exist ------------------------------
+* vcm_v        average (outp + outn)/2, per state
+* vod_mv       average |outp - outn|, per state
+* idd_ma       average current of vddrv, per state
+* delay_ns     din at vdd/2 to zero crossing, worse edge
 setplot tran1
 set h1 = "$?&m_vcm1"
 set h2 = "$?&m_vcm2"

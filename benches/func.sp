@@ -1,36 +1,84 @@
-* func -- the main function: one photoelectron at code 21 fires the channel (R1, R6);
-* also the buffer's 1-PE peak current at isum, ipe_ua (R2).
-* fired = 1 when v(outp)-v(outn) stays below -50 mV over [t0-5n, t0], exceeds +50 mV in
-* [t0, t0+10n] and is below -50 mV again over [t0+60n, t0+65n] (lib/fired.inc).
-* ipe_ua comes from a second front end in this deck (bias, buffer, DAC at the same code,
-* discriminator as its load) with an ammeter between the buffer and isum.
-.param vdd=1.2 range_b=0 code=21 pe=1 t0=10n hv=54 ramp0=1 tramp=1n
+* ==============================================================================
+* func -- one photoelectron fires the channel; gain and swing
+* ==============================================================================
+* ---- figures -----------------------------------------------------------------
+* fired         lib/fired.inc on v(outp)-v(outn) (R1, R6)
+* ipe_ua        1-PE peak of the buffer's current out of isum
+* idac_ua       DAC current into isum at the deck's code, at rest
+* thr_pe        idac_ua / ipe_ua: the threshold in photoelectrons
+* thr21_pe      thr_pe, printed only at code 21
+* iout_ma       |v(outp)-v(outn)| / 100 ohm at rest
+* iout_hi_ma    the same at the fired peak
+* no figure     when its measures fail
+* ---- probed top level --------------------------------------------------------
+* sn_channel with two 0 V ammeters at isum: one channel a deck, one iref
 .include ../circuits/sn_channel.spice
+.subckt sn_channel_m in outp outn iref range_b code0 code1 code2 code3 code4 code5 vdd vss
+Xbias  iref vbn vbnc vbp vbpc vdd vss sn_bias
+Xbuf   in isb range_b vbn vbnc vbp vbpc vdd vss sn_buffer
+Vam    isum isb    0                                         $ buffer ammeter
+Xdac   code0 code1 code2 code3 code4 code5 isd vbp vbpc vdd vss sn_dac
+Vdm    isd  isum   0                                         $ DAC ammeter
+Xdisc  isum dout doutb vbn vbp vdd vss sn_disc
+Xlvds  dout doutb outp outn vbn vbp vdd vss sn_lvds
+XWin   in    vss cap_cmim w=5.2u l=5.2u
+XWisum isum  vss cap_cmim w=3.6u l=3.6u
+XWd    dout  vss cap_cmim w=2.6u l=2.6u
+XWdb   doutb vss cap_cmim w=2.6u l=2.6u
+XWop   outp  vss cap_cmim w=3.6u l=3.6u
+XWon   outn  vss cap_cmim w=3.6u l=3.6u
+.ends sn_channel_m
+* ---- channel and sensor ------------------------------------------------------
+.param vdd=1.2 range_b=0 code=21 pe=1 t0=10n hv=54 ramp0=1 tramp=1n
 .include sensor.inc
 .include lib/channel.inc
+X1      in outp outn iref range_b code0 code1 code2 code3 code4 code5 vdd 0 sn_channel_m
 Xsens   in hvn sn_sensor
+.csparam codev = {code}
+* ---- settings and checks -----------------------------------------------------
 .include lib/setup.inc
-* ---- second front end, for ipe_ua -------------------------------------------------------
-Xsens2  in2 hvn sn_sensor
-Cpad2   in2 0 2p
-Xbias2  iref vbn2 vbnc2 vbp2 vbpc2 vdd 0 sn_bias
-Xbuf2   in2 isum2 range_b vbn2 vbnc2 vbp2 vbpc2 vdd 0 sn_buffer
-Vam     isum2b isum2 0
-Xdac2   code0 code1 code2 code3 code4 code5 isum2b vbp2 vbpc2 vdd 0 sn_dac
-Xdisc2  isum2b dd2 ddb2 vbn2 vbp2 vdd 0 sn_disc
-Cdd2    dd2 0 10f
-Cddb2   ddb2 0 10f
-.save v(outp) v(outn) i(vam) i(vchk)
+.save v(outp) v(outn) i(v.x1.vam) i(v.x1.vdm) i(vchk)
 .include lib/sensor_check.inc
+* ---- transient ---------------------------------------------------------------
 .control
 tran 10p 75n
 .endc
 .include lib/fired.inc
+* ---- gain, threshold and swing -----------------------------------------------
 .control
-* the buffer pulls its signal out of isum through Vam: i(vam) grows with the signal
-let ipe_rest = mean(i(vam)[0,0])
-meas tran ipe_base avg i(vam) from=5n to=10n
-meas tran ipe_peak max i(vam) from=10n to=20n
-let ipe_ua = (ipe_peak - ipe_base)*1e6
-echo "ipe_ua = $&ipe_ua"
+unlet fn_base fn_peak fn_dac fn_vrest fn_vhi
+let fn_ta = t0 - 5e-9
+let fn_tb = t0 + 10e-9
+let fn_vd = v(outp) - v(outn)
+meas tran fn_base avg i(v.x1.vam) from=fn_ta to=t0
+meas tran fn_peak max i(v.x1.vam) from=t0 to=fn_tb
+meas tran fn_dac  avg i(v.x1.vdm) from=fn_ta to=t0
+meas tran fn_vrest avg fn_vd from=fn_ta to=t0
+meas tran fn_vhi  max fn_vd from=t0 to=fn_tb
+set fn_h1 = "$?&fn_base"
+set fn_h2 = "$?&fn_peak"
+set fn_h3 = "$?&fn_dac"
+if ($fn_h1 = 1) & ($fn_h2 = 1)
+  let ipe_ua = (fn_peak - fn_base)*1e6
+  echo "ipe_ua = $&ipe_ua"
+  if ($fn_h3 = 1) & (ipe_ua > 0)
+    let idac_ua = fn_dac*1e6
+    let thr_pe = idac_ua/ipe_ua
+    echo "idac_ua = $&idac_ua"
+    echo "thr_pe = $&thr_pe"
+    if codev = 21
+      echo "thr21_pe = $&thr_pe"
+    end
+  end
+else
+  echo "func: the ammeter measures failed; no ipe_ua"
+end
+set fn_h4 = "$?&fn_vrest"
+set fn_h5 = "$?&fn_vhi"
+if ($fn_h4 = 1) & ($fn_h5 = 1)
+  let iout_ma = abs(fn_vrest)/100*1e3
+  let iout_hi_ma = abs(fn_vhi)/100*1e3
+  echo "iout_ma = $&iout_ma"
+  echo "iout_hi_ma = $&iout_hi_ma"
+end
 .endc

@@ -1,14 +1,24 @@
-* mc -- one mismatch sample (the seed is signoff's): fires at 1.0 PE, stays quiet at
-* 0.3 PE, and its threshold at code 21 by five bisection steps (lib/mc.inc); every
-* transient is 15 ns (R8).
+* ==============================================================================
+* mc -- one mismatch sample: firing and threshold
+* ==============================================================================
+* ---- figures -----------------------------------------------------------------
+* fires_1pe     fires at 1.0 PE
+* fires_0p3pe   stays quiet at 0.3 PE
+* thr_pe        threshold at code 21, five bisection steps
+* steps         run by lib/mc.inc; every transient 15 ns (R8)
+* seed          signoff's
+* ---- channel and sensor ------------------------------------------------------
 .param vdd=1.2 range_b=0 code=21 pe=1 t0=5n hv=54 ramp0=1 tramp=1n
 .include ../circuits/sn_channel.spice
 .include sensor.inc
 .include lib/channel.inc
+X1      in outp outn iref range_b code0 code1 code2 code3 code4 code5 vdd 0 sn_channel
 Xsens   in hvn sn_sensor
+* ---- settings and checks -----------------------------------------------------
 .include lib/setup.inc
 .save v(outp) v(outn) i(vchk)
 .include lib/sensor_check.inc
+* ---- transients and measures -------------------------------------------------
 .control
 set mc_step = 10p
 set mc_stop = 15n

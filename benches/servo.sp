@@ -6,6 +6,7 @@
 .include ../circuits/sn_channel.spice
 .include sensor.inc
 .include lib/channel.inc
+X1      in outp outn iref range_b code0 code1 code2 code3 code4 code5 vdd 0 sn_channel
 .include lib/setup.inc
 Xsens   in hvn sn_sensor
 Iv      x1.xbuf.s x1.xbuf.sg dc 0 ac 0

@@ -1,10 +1,16 @@
-* channel.inc -- the bench around the whole channel, shared by the channel benches.
-* Parameters read: vdd, range_b (0 = A, 1 = B), code (0..63), pe, t0, hv, ramp0, tramp.
-* Pins are static CMOS levels through 1 kohm; in has 2 pF of pad; each output 2 pF and the
-* pair 100 ohm; 10 uA into iref from a current source with 100 Mohm beside it.
-* The deck attaches the sensor itself (Xsens in hvn sn_sensor), or leaves it off (rin).
-* The sensor's twin (schk) serves the 1 MHz capacitance check (lib/sensor_check.inc).
-* The supply starts at vdd*ramp0 and reaches vdd at tramp (ramp0 = 1: a flat supply).
+* ==============================================================================
+* channel.inc -- bench pins, supplies and loads around one channel
+* ==============================================================================
+* ---- interface ---------------------------------------------------------------
+* reads       vdd range_b code pe t0 hv ramp0 tramp (.param)
+* deck holds  X1 in outp outn iref range_b code0..5 vdd 0 SUBCKT
+*             Xsens in hvn sn_sensor (left off by rin)
+* supply      vdd*ramp0 at 0, vdd at tramp (ramp0 = 1: flat)
+* pins        static CMOS levels through 1 kohm
+* loads       in: 2 pF pad; outputs: 2 pF each, 100 ohm pair
+* reference   10 uA into iref, 100 Mohm beside it
+* twin        sensor twin schk for lib/sensor_check.inc
+* ---- supply, reference and pins ----------------------------------------------
 Vdd     vdd 0 dc {vdd} pwl(0 {vdd*ramp0} {tramp} {vdd})
 Iref    vdd iref 10u
 Rref    vdd iref 100meg
@@ -23,12 +29,12 @@ Rc3     cs3 code3 1k
 Rc4     cs4 code4 1k
 Rc5     cs5 code5 1k
 Vhv     hvn 0 {hv}
+* ---- pad and output load ----------------------------------------------------
 Cpad    in 0 2p
-X1      in outp outn iref range_b code0 code1 code2 code3 code4 code5 vdd 0 sn_channel
 Coutp   outp 0 2p
 Coutn   outn 0 2p
 Rload   outp outn 100
-* twin of the sensor for the capacitance check
+* ---- sensor twin -----------------------------------------------------------
 Vchk    schk 0 dc 0 ac 1
 Vhvchk  hvchk 0 {hv}
 Xchk    schk hvchk sn_sensor

@@ -64,6 +64,9 @@ XRs1  outp cms  vss  rsil w=0.5u l=800u                      $ outp to midpoint
 XRs2  outn cms  vss  rsil w=0.5u l=800u                      $ outn to midpoint
 XCs1  outp cms  cap_cmim  w=13u  l=13u                       $ 0.25 pF, sense pole bypass
 XCs2  outn cms  cap_cmim  w=13u  l=13u                       $ twin of XCs1
+* DC path: without it the bridge CM is set by the loop alone and the
+* channel's operating point failed to converge (doc/failures.rst)
+XRc   cms  vref vss  rsil w=0.5u l=700u                      $ 10 kohm, CM to vref
 * reference vdd/2: equal rsil halves, a ratio with no transistor
 XRr1  vdd  vref vss  rsil w=0.5u l=2000u                     $ 27 kohm upper half
 XRr2  vref vss  vss  rsil w=0.5u l=2000u                     $ 27 kohm lower half

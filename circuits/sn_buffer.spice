@@ -95,9 +95,10 @@ XTn   vbpc range_b vcb vss sg13_lv_nmos w=1u    l=0.13u          $ B: vcb = vbpc
 XTp   vbpc rbn  vcb  vdd sg13_lv_pmos w=1u    l=0.13u            $ B: vcb = vbpc
 XTu   vcb  range_b vdd vdd sg13_lv_pmos w=1u    l=0.13u          $ A: cascode off
 * ---- servo sense and reference -----------------------------------------------
-XMSE  se   go   vss  vss sg13_lv_nmos w=1u    l=0.5u             $ one output finger
-XMSEc s    vbnc se   vss sg13_lv_nmos w=2u    l=0.5u             $ cascode
-XMPR  pr   vbpf vdd  vdd sg13_lv_pmos w=1u    l=1u               $ one cancel unit
-XMPRc s    vbpc pr   vdd sg13_lv_pmos w=1u    l=1u               $ cascode
+* five fingers against five units: one pair read a 0.4 PE sigma in B
+XMSE  se   go   vss  vss sg13_lv_nmos w=5u    l=0.5u  ng=5       $ five output fingers
+XMSEc s    vbnc se   vss sg13_lv_nmos w=10u   l=0.5u  ng=5       $ cascode
+XMPR  pr   vbpf vdd  vdd sg13_lv_pmos w=5u    l=1u    ng=5       $ five cancel units
+XMPRc s    vbpc pr   vdd sg13_lv_pmos w=5u    l=1u    ng=5       $ cascode
 XCS   vss  s    vss  vss sg13_lv_nmos w=160u  l=16u   ng=4       $ ~40 pF integrator
 .ends sn_buffer

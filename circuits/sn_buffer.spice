@@ -4,28 +4,31 @@
 * ---- sign chain --------------------------------------------------------------
 * the avalanche current flows into in: M1's current falls, the fold
 * carries more into d, the mirror pulls more out of isum
-* Rin = 1/(gm1 (1 + A)), A = gm2 (RL || XMPL); the operating points
-* below are from the block bench (bias, buffer, sensor, isum at 0.6 V)
-* ---- operating point, tt 1.20 V ----------------------------------------------
-* in 0.34 V, g 0.79 V, x 0.27 V, d1 0.78 V, d 0.33 V, servo s 0.51 V
-* M1 0.228 mA, M2 1.57 mA, fold 0.111 mA, mirror input 7.6 uA
+* Rin = 1/(gm1 (1 + A)), A = gm2 (RL || XMPL)
+* the servo holds the net DC current from bo to isum at zero: it reads
+* the drop across XRS, so output fingers, cancel sources, subtraction
+* and mirror mismatch all sit inside its loop
+* ---- operating point, tt 1.20 V (block bench: bias, buffer, sensor) ----------
+* in 0.34 V, g 0.79 V, x 0.27 V, d1 0.79 V, d 0.44 V, servo s 0.61 V
+* M1 0.228 mA, M2 1.57 mA, fold 0.111 mA, mirror input 16 uA
 * buffer supply 2.1 mA (A), 2.2 mA (B)
 * ---- headroom, ss_cold 1.14 V (channel op, PSP vdsat) ------------------------
 * V(in) = VGS(M2)          0.397 V; sink XMS Vds 0.40, vdsat 0.18: +0.22
-* V(g)  = V(in) + VGS(M1)  0.921 V; M1 Vds 0.51 V, vdsat 0.11: +0.40
+* V(g)  = V(in) + VGS(M1)  0.921 V; d1 0.912 V: M1 Vds 0.52 V
 * XMPL  Vsd 0.219, vdsat 0.237: -18 mV, at its edge (short of R9's 50)
-* XMPS  Vsd 0.234, vdsat 0.179: +55 mV (d1 0.906 V)
-* units XMCA, XMCB, XMPR Vsd 0.139, vdsat 0.179: -41 mV, equal in all
-*   three (the bias cell's low-voltage cascode), so their ratio holds
+* XMPS  Vsd 0.228, vdsat 0.179: +49 mV
+* units XMCA, XMCB Vsd 0.138, vdsat 0.179: -41 mV, equal in both (the
+*   bias cell's low-voltage cascode), inside the servo loop
 * XBc1  Vsd 0.125, vdsat 0.179: -54 mV (vc2 bias only)
+* bo 0.699 V, isum 0.693 V: output cascodes saturated
 * ---- noise at isum, ss_hot (block bench, isum held, 1 kHz to 2 GHz) ----------
-* total            0.58 uA (A, I_pe 15 uA: 0.039 PE), 1.49 uA (B: 0.10 PE)
-* sink XMS         0.07 uA (A)   0.36 uA (B)   ideal-source replacement
-* vbnf, vbpf lines 0.03 uA (A)   0.33 uA (B)   ideal-source replacement
+* total            1.10 uA (A, I_pe 20.1 uA: 0.055 PE), 2.76 uA (B: 0.133 PE)
+* sink XMS         0.10 uA (A)   0.44 uA (B)   ideal-source replacement
+* vbnf, vbpf lines 0.02 uA (A)   0.20 uA (B)   ideal-source replacement
 * XMPS, XMX, trim, cancel: replacing them by ideal sources changes the
-*   impedance at d1 or d and raised the total: no figure
-* the rest (M1, M2 e_n, mirror and output fingers) by quadrature:
-*                  0.58 uA (A)   1.41 uA (B)
+*   impedance at d1, d or bo and raised the total: no figure
+* the rest (M1, M2 e_n, mirror, output fingers) by quadrature:
+*                  1.09 uA (A)   2.72 uA (B)
 * the jitter bench's noise_pe is the channel figure (isum as a voltage)
 .subckt sn_buffer in isum range_b vbn vbnc vbp vbpc vdd vss
 * ---- range control -----------------------------------------------------------
@@ -73,32 +76,37 @@ XRT   st   vss  vss  rsil w=0.5u  l=500u                         $ 7 kohm: range
 XMTy  y    y    vdd  vdd sg13_lv_pmos w=16u   l=1u    ng=2       $ mirror diode
 XMTd  d    y    vdd  vdd sg13_lv_pmos w=32u   l=1u    ng=4       $ x2 into d
 * ---- mirror input and shaping ------------------------------------------------
-XMD   d    d    vss  vss sg13_lv_nmos w=5u    l=0.5u  ng=5       $ 5 fingers, 7.6 uA
-XRSH  d    go   vss  rsil w=0.5u  l=215u                         $ 3 kohm shaping R
-XCSA  go   vss  cap_cmim w=3.6u  l=3.6u                          $ 19 fF: pole with gates
+* wide: the mirror's own poles set the band (rest gm at d, gate C on go)
+XMD   d    d    vss  vss sg13_lv_nmos w=2.5u  l=0.25u ng=5       $ 5 fingers, 16 uA
+XRSH  d    go   vss  rsil w=0.5u  l=7u                           $ 100 ohm: stopper only
+XCSA  go   vss  cap_cmim w=1u    l=1u                            $ 1.5 fF, kept for layout
 * ---- outputs, range A fingers ------------------------------------------------
-XMOA  oa   go   vss  vss sg13_lv_nmos w=9u    l=0.5u  ng=9       $ k_A = 9/5
-XMOAc isum vbnc oa   vss sg13_lv_nmos w=18u   l=0.5u  ng=9       $ cascode
+XMOA  oa   go   vss  vss sg13_lv_nmos w=5u    l=0.25u ng=10      $ k_A = 10/5; 0.25u: gate C
+XMOAc bo   vbnc oa   vss sg13_lv_nmos w=20u   l=0.5u  ng=10      $ cascode
 * ---- outputs, range B fingers ------------------------------------------------
-* off: gates leave go and sit at vss; same shaping as A (two poles
-* at 200 and 300 MHz cost B noise and slope: doc/failures.rst)
+* off: gates leave go and sit at vss; same band as A (two poles at
+* 200 and 300 MHz cost B noise and slope: doc/failures.rst)
 XSWB  go   range_b goB vss sg13_lv_nmos w=1u    l=0.13u          $ gate line pass
 XPDB  goB  rbn  vss  vss sg13_lv_nmos w=0.5u  l=0.13u            $ off: gate to vss
-XMOB  ob   goB  vss  vss sg13_lv_nmos w=44u   l=0.5u  ng=44      $ k_B = 53/5
-XMOBc isum vbnc ob   vss sg13_lv_nmos w=88u   l=0.5u  ng=44      $ cascode
+XMOB  ob   goB  vss  vss sg13_lv_nmos w=16.5u l=0.25u ng=33      $ k_B = 43/5
+XMOBc bo   vbnc ob   vss sg13_lv_nmos w=66u   l=0.5u  ng=33      $ cascode
 * ---- cancel sources: one unit per output finger ------------------------------
-XMCA  ca   vbpf vdd  vdd sg13_lv_pmos w=9u    l=1u    ng=9       $ 9 units, 1u: 1.4 uA
-XMCAc isum vbpc ca   vdd sg13_lv_pmos w=9u    l=1u    ng=9       $ cascode
-XMCB  cb   vbpf vdd  vdd sg13_lv_pmos w=44u   l=1u    ng=44      $ 44 units
-XMCBc isum vcb  cb   vdd sg13_lv_pmos w=44u   l=1u    ng=44      $ switched cascode
+XMCA  ca   vbpf vdd  vdd sg13_lv_pmos w=20u   l=1u    ng=10      $ 10 units of 2u x 1u
+XMCAc bo   vbpc ca   vdd sg13_lv_pmos w=20u   l=1u    ng=10      $ cascode
+XMCB  cb   vbpf vdd  vdd sg13_lv_pmos w=66u   l=1u    ng=33      $ 33 units
+XMCBc bo   vcb  cb   vdd sg13_lv_pmos w=66u   l=1u    ng=33      $ switched cascode
 XTn   vbpc range_b vcb vss sg13_lv_nmos w=1u    l=0.13u          $ B: vcb = vbpc
 XTp   vbpc rbn  vcb  vdd sg13_lv_pmos w=1u    l=0.13u            $ B: vcb = vbpc
 XTu   vcb  range_b vdd vdd sg13_lv_pmos w=1u    l=0.13u          $ A: cascode off
-* ---- servo sense and reference -----------------------------------------------
-* five fingers against five units: one pair read a 0.4 PE sigma in B
-XMSE  se   go   vss  vss sg13_lv_nmos w=5u    l=0.5u  ng=5       $ five output fingers
-XMSEc s    vbnc se   vss sg13_lv_nmos w=10u   l=0.5u  ng=5       $ cascode
-XMPR  pr   vbpf vdd  vdd sg13_lv_pmos w=5u    l=1u    ng=5       $ five cancel units
-XMPRc s    vbpc pr   vdd sg13_lv_pmos w=5u    l=1u    ng=5       $ cascode
+* ---- servo sense: net DC through XRS, bypassed for the signal ----------------
+* a one-finger sense against one unit read 0.4 PE sigma in B; the
+* sense now sees the summed output (mc bench, tt: doc/failures.rst)
+XRS   bo   isum vss  rsil w=0.5u  l=714u                         $ 10 kohm: 1 mV = 0.1 uA
+XCBY  bo   isum cap_cmim w=73u   l=73u                           $ 8 pF: signal bypass
+XOa   na   bo   ot   vss sg13_lv_nmos w=2u    l=2u               $ pair: bo side, small C
+XOb   s    isum ot   vss sg13_lv_nmos w=2u    l=2u               $ pair: isum side
+XOpa  na   na   vdd  vdd sg13_lv_pmos w=2u    l=2u               $ mirror diode
+XOpb  s    na   vdd  vdd sg13_lv_pmos w=2u    l=2u               $ mirror out
+XOt   ot   vbnf vss  vss sg13_lv_nmos w=1u    l=20u              $ tail, ~0.3 uA: slow
 XCS   vss  s    vss  vss sg13_lv_nmos w=160u  l=16u   ng=4       $ ~40 pF integrator
 .ends sn_buffer

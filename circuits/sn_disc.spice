@@ -5,28 +5,59 @@
 * ---- sign chain --------------------------------------------------------------
 * net current into isum: the DAC's threshold minus the buffer's signal
 * dout high while net current leaves isum (time over threshold)
-* doutb its complement; no hysteresis in this first cut (the plan
-* allows at most 0.05 PE, after the input stage)
+* doutb its complement; no hysteresis in this cut (the plan allows
+* at most 0.05 PE, after the input stage)
+* ---- structure ---------------------------------------------------------------
+* isum -> common gate -> n1: low-Z diode with one unit standing
+* n1 -> 2x cascoded copy -> n3: compared with a replica's 2x copy
+* n3: small clamp holds the rest ~0.23 V under the trip
+* n3 -> PMOS trip device -> n4 -> skewed inverter -> outputs
+* every ratio is PMOS unit against PMOS unit (vbp): the vbn and vbp
+* units differ by ~5% at tt (12.2 and 11.6 uA), so no vbn unit sets
+* the trip; vbn only loads the trip device
 * ---- input: common gate ------------------------------------------------------
-* gate at vss: holds isum at its VSG (~0.55 V at tt) behind 1/gm;
-* 6 units in, 6 units out: the net input current appears at n1
-XMbs  isum  vbp   vdd   vdd  sg13_lv_pmos w=48u  l=1u    ng=6  $ 6 PMOS units, 60 uA
-XMcg  n1    vss   isum  vdd  sg13_lv_pmos w=20u  l=0.13u ng=4  $ VSG ~0.55 V at 60 uA
-XMbn  n1    vbn   vss   vss  sg13_lv_nmos w=12u  l=1u    ng=6  $ 6 NMOS units, 60 uA
-* 60 uA: more than the largest signal the DAC does not cover
-* VSG ~0.55 V: keeps the buffer's and DAC's cascodes saturated
-* ---- clamp -------------------------------------------------------------------
-* open loop, no feedback: a small diode takes the net current while
-* it is positive; n1 sits at its VGS, near the trip, little charge
-XMcl  n1    n1    vss   vss  sg13_lv_nmos w=1u   l=0.13u       $ small: ~0.35 V, code-21 rest
-* ---- comparing stage ---------------------------------------------------------
-* trips when the net input falls below ~1 uA: a known systematic
-* offset of ~0.07 PE, on the firing side
-XMcm  n2    n1    vss   vss  sg13_lv_nmos w=10u  l=0.13u ng=2  $ 10x copy of XMcl
-XMct  n2    vbp   vdd   vdd  sg13_lv_pmos w=8u   l=1u          $ one PMOS unit, 10 uA
+* gate at vss: isum at the CG's VSG (0.58 V at tt), 1/gm ~1.0 kohm
+XMbs  isum  vbp   vdd   vdd  sg13_lv_pmos w=40u   l=1u    ng=5   $ 5 PMOS units, 58 uA
+XMcg  n1    vss   isum  vdd  sg13_lv_pmos w=24u   l=0.13u ng=6   $ moderate inversion, gm 1.0 mS
+* ---- local sink: PMOS-referenced ---------------------------------------------
+* 2 PMOS units into a local NMOS diode; 4 copies take 4 units out
+* of n1, so 1 PMOS unit stays in n1 (P/P, no vbn in the balance)
+XMpr  inl   vbp   vdd   vdd  sg13_lv_pmos w=16u   l=1u    ng=2   $ 2 PMOS units, 23 uA
+XMgl  vnl   vss   inl   vdd  sg13_lv_pmos w=9.6u  l=0.13u ng=2   $ CG replica: XMpr's VSD = XMbs's
+XMnr  vnl   vnl   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=2   $ local diode, 4u:1u a unit
+XMbn  n1    vnl   vss   vss  sg13_lv_nmos w=16u   l=1u    ng=4   $ 4 local units: VGS tracks XMd
+* ---- first node n1 -----------------------------------------------------------
+* diode at 1 unit + net input: 0.37 V at the trip, 0.2 V below isum;
+* 4u/0.3u tracks the 4u:1u sink within ~10 mV at all four corners
+XMd   n1    n1    vss   vss  sg13_lv_nmos w=4u    l=0.3u         $ 12 uA at trip, gm 0.3 mS
+XMc   n2    n1    vss   vss  sg13_lv_nmos w=8u    l=0.3u  ng=2   $ 2x copy, current gain
+XMcc  n3    isum  n2    vss  sg13_lv_nmos w=8u    l=0.3u  ng=2   $ cascode: hides n3 from n1
+* ---- replica of n1 -----------------------------------------------------------
+* same devices at exactly 1 PMOS unit: its copy is the 2x reference,
+* and the identical cascode cancels the copies' VDS error
+XMpq  i1r   vbp   vdd   vdd  sg13_lv_pmos w=8u    l=1u           $ 1 PMOS unit, 11.6 uA
+XMgr  n1r   vss   i1r   vdd  sg13_lv_pmos w=4.8u  l=0.13u        $ CG replica: VSD = XMbs's
+XMdr  n1r   n1r   vss   vss  sg13_lv_nmos w=4u    l=0.3u         $ twin of XMd
+XMcr  n2r   n1r   vss   vss  sg13_lv_nmos w=8u    l=0.3u  ng=2   $ twin of XMc
+XMccr n3r   isum  n2r   vss  sg13_lv_nmos w=8u    l=0.3u  ng=2   $ twin of XMcc
+XMpd  n3r   n3r   vdd   vdd  sg13_lv_pmos w=4u    l=0.13u        $ reference diode, 20 uA
+* ---- comparing node n3 -------------------------------------------------------
+* sink: 2x (unit + input), source: 2x unit; at rest the clamp takes
+* the excess (2x DAC) and holds n3 at 0.46 V, 0.23 V under the trip
+XMpc  n3    n3r   vdd   vdd  sg13_lv_pmos w=4u    l=0.13u        $ twin of XMpd, the reference
+XMk   n3    n3    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u        $ clamp: small, 1/10 of XMs
+* ---- trip device -------------------------------------------------------------
+* XMs at XMpd's density trips near n3r: the copies see equal VDS there;
+* trip while the clamp still carries ~1/10 of 2 vbn units: a firing-
+* side offset of ~1.9 uA (0.11 PE) by the DC sweep, all four corners
+XMs   n4    n3    vdd   vdd  sg13_lv_pmos w=3u    l=0.13u        $ 1.5x XMpd: 2 vbn units at n3r
+XMsl  n4    vbn   vss   vss  sg13_lv_nmos w=4u    l=1u    ng=2   $ 2 NMOS units, 24 uA pull-down
 * ---- CMOS gain ---------------------------------------------------------------
-XI1p  doutb n2    vdd   vdd  sg13_lv_pmos w=2u   l=0.13u       $ doutb = not n2
-XI1n  doutb n2    vss   vss  sg13_lv_nmos w=0.5u l=0.13u       $ small load on n2
-XI2p  dout  doutb vdd   vdd  sg13_lv_pmos w=4u   l=0.13u       $ dout = not doutb, 2x
-XI2n  dout  doutb vss   vss  sg13_lv_nmos w=2u   l=0.13u       $ drives the dout load
+* n4 rests near vdd and falls on firing; XI0 trips high (~0.7 V)
+XI0p  n5    n4    vdd   vdd  sg13_lv_pmos w=2u    l=0.13u        $ strong: trips high
+XI0n  n5    n4    vss   vss  sg13_lv_nmos w=0.3u  l=0.5u         $ weak, long: trips high
+XI1p  doutb n5    vdd   vdd  sg13_lv_pmos w=2u    l=0.13u        $ doutb = not n5
+XI1n  doutb n5    vss   vss  sg13_lv_nmos w=1u    l=0.13u        $ drives the doutb load
+XI2p  dout  doutb vdd   vdd  sg13_lv_pmos w=4u    l=0.13u        $ dout = not doutb, 2x
+XI2n  dout  doutb vss   vss  sg13_lv_nmos w=2u    l=0.13u        $ drives the dout load
 .ends sn_disc

@@ -10,25 +10,25 @@
 * and mirror mismatch all sit inside its loop
 * ---- operating point, tt 1.20 V (block bench: bias, buffer, sensor) ----------
 * in 0.34 V, g 0.79 V, x 0.27 V, d1 0.79 V, d 0.44 V, servo s 0.61 V
-* M1 0.228 mA, M2 1.57 mA, fold 0.111 mA, mirror input 16 uA
-* buffer supply 2.1 mA (A), 2.2 mA (B)
+* M1 0.228 mA, M2 1.62 mA, fold 0.111 mA, mirror input 16 uA
+* bias cell and buffer supply 2.20 mA (A), 2.29 mA (B)
 * ---- headroom, ss_cold 1.14 V (channel op, PSP vdsat) ------------------------
-* V(in) = VGS(M2)          0.397 V; sink XMS Vds 0.40, vdsat 0.18: +0.22
-* V(g)  = V(in) + VGS(M1)  0.921 V; d1 0.912 V: M1 Vds 0.52 V
-* XMPL  Vsd 0.219, vdsat 0.237: -18 mV, at its edge (short of R9's 50)
+* V(in) = VGS(M2)          0.399 V; sink XMS Vds 0.40, vdsat 0.18: +0.22
+* V(g)  = V(in) + VGS(M1)  0.923 V; d1 0.912 V: M1 Vds 0.51 V
+* XMPL  Vsd 0.217, vdsat 0.206: +10 mV (short of R9's 50 mV)
 * XMPS  Vsd 0.228, vdsat 0.179: +49 mV
 * units XMCA, XMCB Vsd 0.138, vdsat 0.179: -41 mV, equal in both (the
 *   bias cell's low-voltage cascode), inside the servo loop
 * XBc1  Vsd 0.125, vdsat 0.179: -54 mV (vc2 bias only)
-* bo 0.699 V, isum 0.693 V: output cascodes saturated
+* bo 0.662 V, isum 0.657 V: output cascodes saturated
 * ---- noise at isum, ss_hot (block bench, isum held, 1 kHz to 2 GHz) ----------
-* total            1.10 uA (A, I_pe 20.1 uA: 0.055 PE), 2.76 uA (B: 0.133 PE)
-* sink XMS         0.10 uA (A)   0.44 uA (B)   ideal-source replacement
-* vbnf, vbpf lines 0.02 uA (A)   0.20 uA (B)   ideal-source replacement
+* total            1.12 uA (A, I_pe 20.5 uA: 0.055 PE), 3.05 uA (B, 22.4 uA: 0.136 PE)
+* sink XMS         0.11 uA (A)   0.45 uA (B)   ideal-source replacement
+* vbnf, vbpf lines 0.00 uA (A)   0.17 uA (B)   ideal-source replacement
 * XMPS, XMX, trim, cancel: replacing them by ideal sources changes the
 *   impedance at d1, d or bo and raised the total: no figure
 * the rest (M1, M2 e_n, mirror, output fingers) by quadrature:
-*                  1.09 uA (A)   2.72 uA (B)
+*                  1.12 uA (A)   3.01 uA (B)
 * the jitter bench's noise_pe is the channel figure (isum as a voltage)
 .subckt sn_buffer in isum range_b vbn vbnc vbp vbpc vdd vss
 * ---- range control -----------------------------------------------------------
@@ -46,12 +46,12 @@ XMS   in   vbnf vss  vss sg13_lv_nmos w=40u   l=1u    ng=20      $ 20 units, low
 XM2   x    in   vss  vss sg13_lv_nmos w=750u  l=0.25u ng=75      $ 1.5 mA, gm/Id ~20: e_n
 XM2c  g    vc2  x    vss sg13_lv_nmos w=60u   l=0.13u ng=6       $ cascode: gain, low Cgd
 XRL   vdd  g    vss  rsil w=1u    l=240u                         $ 1.7 kohm, A ~30
-XMPL  g    vpl  vdd  vdd sg13_lv_pmos w=160u  l=0.35u ng=16      $ 1.3 mA; 0.35u: C at g
+XMPL  g    vpl  vdd  vdd sg13_lv_pmos w=240u  l=0.35u ng=24      $ 1.4 mA; wide: ss_cold Vsd
 XRG   g    g1   vss  rsil w=2u    l=28u                          $ 100 ohm, loop break
 XM1   d1   g1   in   vss sg13_lv_nmos w=100u  l=0.13u ng=10      $ 0.23 mA, gm1 ~4 mS
 * ---- local biases ------------------------------------------------------------
 XBl1  vpl0 vbnf vss  vss sg13_lv_nmos w=10u   l=1u    ng=5       $ 5 units, 50 uA
-XBl2  vpl0 vpl0 vdd  vdd sg13_lv_pmos w=7u    l=0.35u            $ XMPL's diode, 1:23
+XBl2  vpl0 vpl0 vdd  vdd sg13_lv_pmos w=10.5u l=0.35u            $ XMPL's diode, 1:23
 XFl   vpl0 vpl  vss  rsil w=0.5u  l=1430u                        $ 20 kohm, no DC drop
 XCl   vdd  vpl  vdd  vdd sg13_lv_pmos w=40u   l=25u   ng=4       $ ~9 pF, ~1 MHz corner
 XBc1  vc2  vbpf vdd  vdd sg13_lv_pmos w=8u    l=1u               $ one unit, 10 uA
@@ -86,7 +86,8 @@ XMOAc bo   vbnc oa   vss sg13_lv_nmos w=20u   l=0.5u  ng=10      $ cascode
 * ---- outputs, range B fingers ------------------------------------------------
 * off: gates leave go and sit at vss; same band as A (two poles at
 * 200 and 300 MHz cost B noise and slope: doc/failures.rst)
-XSWB  go   range_b goB vss sg13_lv_nmos w=1u    l=0.13u          $ gate line pass
+XSWB  go   range_b goB vss sg13_lv_nmos w=2u    l=0.13u          $ gate line pass
+XSWp  go   rbn  goB  vdd sg13_lv_pmos w=4u    l=0.13u            $ PMOS half: low R at ss
 XPDB  goB  rbn  vss  vss sg13_lv_nmos w=0.5u  l=0.13u            $ off: gate to vss
 XMOB  ob   goB  vss  vss sg13_lv_nmos w=16.5u l=0.25u ng=33      $ k_B = 43/5
 XMOBc bo   vbnc ob   vss sg13_lv_nmos w=66u   l=0.5u  ng=33      $ cascode

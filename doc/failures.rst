@@ -33,10 +33,93 @@ Buffer, range B: Rin 48 ohm at 10 MHz
 Cause: M1 (l=0.13u) output resistance is low against the mirror input's high
 impedance.
 
-Fix: open (signoff/pending).
+Fix: the range switch moved to the output fingers and a fold holds M1's
+drain (second cut, below); rin at tt 10.6 ohm in range B (rin bench).
 
 Channel, range B at code 21: operating point
 --------------------------------------------
 Cause: the operating point does not converge with optran off.
 
-Fix: open (signoff/pending).
+Fix: the second front end left func (one channel a deck) and the causes
+below were mended; func fires in range B at tt.
+
+Buffer, second cut: bias-line noise copied into the signal
+----------------------------------------------------------
+Cause: the sink, the subtraction and the amplifier load copy the shared
+vbn and vbp lines 20 to 30 times; the bias cell's noise on those lines
+was the largest term at isum.
+
+Fix: local gate lines behind pseudo-resistors with large MOS capacitors
+(vbnf, vbpf) and an rsil-fed vpl line (block bench, tt).
+
+Buffer, second cut: Rin held up by the mirror's input
+-----------------------------------------------------
+Cause: with the subtraction at the mirror's diode, M1's drain saw the
+diode's 1/gm, comparable with M1's own ro (gm1 ro of 12 to 21 at l=0.13u).
+
+Fix: a PMOS fold (XMF) between M1's drain d1 and the mirror input d,
+biased by a local replica, holds d1 at ~0.6 kohm; rin at tt 10.6 ohm in
+both ranges (rin bench).
+
+Buffer, second cut: servo trim at its rail at ss_cold
+-----------------------------------------------------
+Cause: the fixed currents at d (30 PMOS units against 20 and 8 NMOS
+units) move by ~20 uA over corners; the trim (14 kohm, 1:1 mirror) ran
+out of range at ss_cold and the whole channel's operating point failed.
+
+Fix: 7 kohm degeneration, a 1:2 trim mirror and a 12-unit sink at d put
+the servo node between 0.45 and 0.70 V at all four corners.
+
+Buffer, second cut: pseudo-resistor off at ss_cold
+--------------------------------------------------
+Cause: a PMOS pseudo-resistor with its gate at vss is barely on at
+ss_cold (VSG ~0.55 V); the line it fed was defined by gate leakage only
+and Newton failed on the whole channel.
+
+Fix: an NMOS in parallel, length 5u instead of 20u; vpl fed through a
+20 kohm rsil.
+
+Channel: operating point failed at ss_cold
+------------------------------------------
+Cause: the driver's output common mode was set by its CMFB loop alone (a
+current source facing a current sink); driven from the discriminator,
+Newton did not converge at ss_cold (it did with the driver's inputs held
+or the loop opened).
+
+Fix: a 10 kohm rsil from the sense midpoint to vref gives the common mode
+a DC path; all 24 operating points (4 corners, 2 ranges, codes 5, 21, 63)
+converge without gmin stepping (hand-run channel decks).
+
+Buffer: mirror rest current carried k_B times into isum
+-------------------------------------------------------
+Cause: a 28 uA mirror input made 350 uA of rest current at isum in range
+B, which the cancel sources and a one-finger servo sense had to match:
+mismatch runs at tt fired at rest or above 2 PE.
+
+Fix: 1.4 uA per finger (1u x 1u cancel and reference units) and a
+five-finger sense; the spread stays open (signoff/pending).
+
+Range B: noise in photoelectrons and jitter (three attempts)
+------------------------------------------------------------
+Cause: range B's fast charge is 4 fC of the 50 fC; the white current noise
+at d (M1, sink, subtraction, ~14 pA/rtHz) and isum's impedance, higher
+below the pulse's band than within it, leave noise_pe 0.12 to 0.17 PE
+(jitter bench, tt).
+
+Attempts, each at tt on the jitter bench: (1) two poles at 200 and 300
+MHz in range B (switched 75 fF at go, 3 kohm and 38 fF on the B gate
+line): 0.169 PE, 953 ps; (2) range B's fingers AC-coupled into isum
+(1 to 2 pF, 8 to 32 MHz), which removes the slow tail: 0.128 to 0.145 PE,
+727 to 790 ps, and range B no longer fired at 1 PE; (3) range B at range
+A's bandwidth: 0.125 PE, 771 ps, kept.
+
+Fix: open (signoff/pending, rows noise_pe and jitter).
+
+Jitter bench: metastable noise point and volts per photoelectron
+----------------------------------------------------------------
+Cause: code 3 put the resting branch at the comparator's ~1 uA trip (the
+operating point would not converge); the volts per photoelectron from two
+operating points counted isum's DC gain, not the pulse's.
+
+Fix: code 5 (0.156 PE); volts per photoelectron from a 0.05 PE transient
+at the same point, over its first 3 ns.

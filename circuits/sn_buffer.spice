@@ -89,13 +89,13 @@ XMOAc bo   vbnc oa   vss sg13_lv_nmos w=20u   l=0.5u  ng=10      $ cascode
 XSWB  go   range_b goB vss sg13_lv_nmos w=2u    l=0.13u          $ gate line pass
 XSWp  go   rbn  goB  vdd sg13_lv_pmos w=4u    l=0.13u            $ PMOS half: low R at ss
 XPDB  goB  rbn  vss  vss sg13_lv_nmos w=0.5u  l=0.13u            $ off: gate to vss
-XMOB  ob   goB  vss  vss sg13_lv_nmos w=16.5u l=0.25u ng=33      $ k_B = 43/5
-XMOBc bo   vbnc ob   vss sg13_lv_nmos w=66u   l=0.5u  ng=33      $ cascode
+XMOB  ob   goB  vss  vss sg13_lv_nmos w=16u   l=0.25u ng=32      $ k_B = 42/5
+XMOBc bo   vbnc ob   vss sg13_lv_nmos w=64u   l=0.5u  ng=32      $ cascode
 * ---- cancel sources: one unit per output finger ------------------------------
 XMCA  ca   vbpf vdd  vdd sg13_lv_pmos w=20u   l=1u    ng=10      $ 10 units of 2u x 1u
 XMCAc bo   vbpc ca   vdd sg13_lv_pmos w=20u   l=1u    ng=10      $ cascode
-XMCB  cb   vbpf vdd  vdd sg13_lv_pmos w=66u   l=1u    ng=33      $ 33 units
-XMCBc bo   vcb  cb   vdd sg13_lv_pmos w=66u   l=1u    ng=33      $ switched cascode
+XMCB  cb   vbpf vdd  vdd sg13_lv_pmos w=64u   l=1u    ng=32      $ 32 units
+XMCBc bo   vcb  cb   vdd sg13_lv_pmos w=64u   l=1u    ng=32      $ switched cascode
 XTn   vbpc range_b vcb vss sg13_lv_nmos w=1u    l=0.13u          $ B: vcb = vbpc
 XTp   vbpc rbn  vcb  vdd sg13_lv_pmos w=1u    l=0.13u            $ B: vcb = vbpc
 XTu   vcb  range_b vdd vdd sg13_lv_pmos w=1u    l=0.13u          $ A: cascode off

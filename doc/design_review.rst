@@ -1,0 +1,299 @@
+.. =============================================================================
+.. design_review.rst -- findings of the design reviews and their answers
+.. =============================================================================
+
+========================
+Design-review findings
+========================
+
+This table holds every finding of Snitra's design reviews: R1 to R9 on the first plan, P1 to P4 from
+the second review of the plan, F1 to F8 on the first cut and G1 to G5 on the revised plan. Each row gives
+the failing case, a severity, what the plan or the circuit does about it, and the bench or row that
+covers it. The cases and fixes come from the design review and the architecture. The status comes from
+the whole ``signoff run signoff/snitra.toml`` named in ``README.md`` (schematic figures) and from
+``signoff/pending``. Rows are named as in ``signoff/snitra.limits.toml`` and ``signoff/snitra.toml``.
+This file replaces ``docs/review.md``.
+
+R1 to R9: review of the first plan
+==================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 24 8
+
+   * - id
+     - finding
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - R1
+     - func at tt, 1 PE, code 21: the photoelectron lowered the current that the mirror sends into
+       ``isum``, the same direction as the DAC's current, so the net current never changed sign and
+       the channel never fired.
+     - high
+     - The DAC became PMOS sources into ``isum``. The comparator fires while net current leaves
+       ``isum``, and the plan states the sign chain once.
+     - ``func`` row ``function_tt``, both ranges.
+     - answered: ``function_tt`` fires in both ranges at tt; the range fault fails it.
+   * - R2
+     - At ss_hot, I_pe fell to about 0.8 of tt while the DAC stayed fixed. That put code 21 at 0.81 to
+       0.88 PE (``fire_1pe`` fails with odds up to 40%). At ff_cold it fell to 0.52 PE.
+     - high
+     - I_pe is budgeted within 12% of tt at every corner, with Rin <= 13.5 ohm at ss_hot. The shaping
+       pole is made of rsil and cap_cmim, and the reference's shunt is now 100 Mohm.
+     - ``func`` ``ipe_ua`` at every corner (row ``function``); ``mc`` rows ``fire_1pe`` and
+       ``quiet_0p3pe`` at ss_hot and ff_cold.
+     - open (signoff/pending ``delay``, ``walk``, ``fire_1pe``): I_pe falls to 0.87 of tt at ss_hot and 0.80 at ss_cold; the channel still fires at every corner (row ``function``).
+   * - R3
+     - A separate PMOS that cancels M1's 0.2 to 0.5 mA of bias matches to about 0.5%. That gives
+       0.16 PE (A) and 0.47 PE (B) of threshold spread, against the 0.1 PE row.
+     - high
+     - A slow baseline servo (>= 10 us) trims the subtraction so that the buffer's DC output equals a
+       copied reference. The spread target is <= 0.05 PE sigma.
+     - ``mc`` row ``spread`` (``thr_pe`` sigma); ``servo`` row ``pm_servo``.
+     - open (signoff/pending ``spread``): the servo now holds the net output; 0.15 PE sigma at tt.
+   * - R4
+     - In range B the inner nodes of the string had no DC path. ngspice's transient operating-point
+       fallback hid the failed operating point, and the sensor reads 294.8 pF where 320 pF was
+       expected.
+     - high
+     - ``sensor.inc`` puts 1 Gohm across each device, ``lib/setup.inc`` turns optran off, and
+       ``lib/sensor_check.inc`` fails a deck whose capacitance at 1 MHz is more than 1% off 294.8 or
+       147.4 pF.
+     - ``csensor_pf`` in every deck with a sensor; a failed operating point fails the run. Range B at
+       code 21 now converges at every corner.
+     - answered: every deck converges at every corner with optran off; ``csensor_pf`` passes.
+   * - R5
+     - At the comparator's trip the loop gain of its hysteresis is one. The .noise point either blows
+       up (a false fail) or sits on the clamped branch (a false pass), and which one happens can change
+       with the corner.
+     - medium
+     - Hysteresis goes after the input stage. The noise point is at code 5 (code 3 sat at the trip and
+       its operating point did not converge), about 0.1 PE short of the trip on the resting branch; the
+       slope is that of a 0.05 PE response at the same point, at the code-21 level.
+     - ``jitter`` row ``jitter`` (``fwhm_ps``), with ``noise_ratio`` printed beside it.
+     - answered for the estimate (``noise_ratio`` ~1.0 to 1.1); hysteresis not built yet (signoff/pending ``hysteresis``).
+   * - R6
+     - A crossing measure that failed kept the value from the previous step, so the bisection in mc,
+       func and delay could pass on stale or misread figures.
+     - high
+     - In ``benches/lib/``, "fired" comes from window maxima that always measure, with ``unlet``
+       between steps and the bracket's ends run first. Delay uses ``td = t0``, ``rise = 1``, and is
+       printed only when the channel fired.
+     - ``tests/run_tests.py`` on ``tests/cases/`` (synthetic waveforms with known answers, missing
+       edges and swapped signs); ``tests/misses.txt`` lists no miss.
+     - answered
+   * - R7
+     - In range B the 1-PE spike stays above code 21 for about 1 ns and carries 0.3 to 1.9 fC of
+       overdrive. The comparator's first node needs 1 to 4 fC, but its budget assumed a held step.
+     - high
+     - I_pe is ~21 uA in both ranges with the mirror's own wide band in both (range B's two poles at
+       200 and 300 MHz cost slope and noise). The discriminator's first node is a low-impedance diode
+       within ~30 mV of its trip, compared against a replica copy; it takes 1.2 to 1.9 ns on the 1-PE
+       waveform, over its 0.8 ns budget.
+     - ``delay`` row ``delay`` on the 1-PE waveform; ``mc`` row ``fire_1pe`` at ss_hot.
+     - open (signoff/pending ``delay``, ``fire_1pe``): delay 2.3 ns at tt, 3.98 ns at ss_cold.
+   * - R8
+     - mc as planned (4 corners x 2 ranges x 30 samples x 8 whole-channel transients) needed 40 to
+       120 minutes on its own.
+     - medium
+     - Each sample runs 7 transients of <= 15 ns, each DAC bit is one instance with m = 2^i, and mc
+       gets 12 minutes. The 300-sample run is ``make mc-long``.
+     - ``tools/bench_times.py`` after each CI run (``make bench-times``); the times are in
+       ``README.md``.
+     - answered: mc took ~14 minutes of the ~16-minute whole run (``README.md``, CI time).
+   * - R9
+     - The buffer's stack at ss_cold and 1.14 V (V(in), M1's gate with body effect, the amplifier's
+       swing, each Vdsat) was not shown to fit.
+     - medium
+     - Each device's headroom at ss_cold is written in ``sn_buffer.spice`` from the channel's operating
+       point. The amplifier load has 10 mV and the PMOS units -41 mV (equal in all, inside the servo
+       loop), short of 50 mV.
+     - Every row at ss_cold; the headroom comments in ``circuits/sn_buffer.spice``.
+     - open: written, but the amplifier load and the unit sources are short of 50 mV at ss_cold (next step).
+
+P1 to P4: second review of the plan
+===================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 24 8
+
+   * - id
+     - finding
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - P1
+     - With 1.6 nV/rtHz, 16 pF and poles near 600 and 300 MHz, range B's noise at ``isum`` is about
+       0.25 PE rms, so the channel fires on noise at code 21. Transients carry no noise, so func and
+       ``quiet_0p3pe`` pass anyway.
+     - high
+     - e_n <= 0.6 nV/rtHz, with two shaping poles in B near 200 and 300 MHz. Every white source has a
+       budget, and the buffer keeps a noise table per source at ss_hot.
+     - ``jitter`` prints ``noise_pe``; project row ``noise_pe`` (<= 0.07 PE, both ranges) in
+       ``signoff/snitra.toml``.
+     - open (signoff/pending ``noise_pe``): 0.116 PE in range B at tt after three attempts; 0.047 in A.
+   * - P2
+     - The extracted layout was checked only for Rin and the discriminator's delay. A layout that adds
+       30% at M1's gate would take range B's margin from 60 to 53 degrees unseen.
+     - medium
+     - Each drawn block gets its layout key in ``signoff/snitra.toml``, so that every row runs on the
+       channel with the extracted buffer and discriminator, at the same corners and ranges.
+     - Every row of ``signoff/snitra.toml`` on the extracted blocks; ``rin_drawn``
+       (``sn_buffer.limits.toml``), ``delay_drawn`` (``sn_disc.limits.toml``); fault 3 (lvs).
+     - not built yet (signoff/pending)
+   * - P3
+     - If the mirror rests at 2 PE, the output clips there, only just above code 63 (63 x 0.625 uA =
+       39.4 uA). The top threshold codes could then never fire.
+     - medium
+     - The signal raises the mirror's current (I_rest + i_sig), so the rest current does not bound a
+       large pulse. I_rest is sized for the impedance at ``d`` (G3).
+     - Project row ``fire_4pe_code63``: ``func`` fires on 4 PE at code 63, both ranges.
+     - answered: ``fire_4pe_code63`` fires at every corner in both ranges.
+   * - P4
+     - "Load on a whole 8-bit frame only" rejects the 16-bit frame that two chained registers need.
+     - medium
+     - At csb's rise the register loads its last 8 bits when the count of sclk rises is a non-zero
+       multiple of 8, and keeps its old value otherwise.
+     - ``logic`` row ``logic_bench``, with two chained registers loaded by one 16-bit frame.
+     - not built yet (signoff/pending)
+
+F1 to F8: review of the first cut
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 24 8
+
+   * - id
+     - finding
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - F1
+     - Whole run at tt, range A: Rin 25.9 ohm, crossover 73 MHz, delay 4.5 ns and walk 1.6 ns, at
+       2.6 mW of the 6 mW allowed. The buffer was starved.
+     - high
+     - The buffer gets 2.2 mA: crossover >= 300 MHz in A, the amplifier's pole >= 2.5 times above it,
+       and Rin <= 12 ohm at tt in both ranges.
+     - Rows ``rin``, ``pm`` (``fc_mhz`` printed), ``delay`` and ``walk`` at every corner.
+     - answered at tt: Rin 10.6 ohm, crossover 300 MHz (A) and 470 MHz (B), delay 2.3 ns, walk 0.7 ns, 4.2 mW; corners open.
+   * - F2
+     - Range B switched the mirror's input diode, which left ``d`` at a high impedance: Rin 78 ohm,
+       crossover 16 MHz, and the 1-PE peak 7.8 ns after the charge.
+     - high
+     - M1, the subtraction and the mirror's input are the same in both ranges. ``range_b`` switches
+       the output fingers (a finger that is off leaves the gate line) and their cancel sources; the servo
+       reads the summed output. No shaping capacitor is switched: both ranges keep the mirror's band.
+     - Rows ``rin``, ``pm`` and ``function`` at ``range_b = 1``; fault
+       ``tests/faults/range_inverted.patch`` fails ``function_tt``.
+     - answered: Rin 10.5 ohm and pm 61 degrees in B at tt; the range fault is caught by ``function_tt``.
+   * - F3
+     - Rin 10 ohm, a 400 MHz pole and 1.6 nV/rtHz give 0.21 PE rms in range B, so 0.3 PE pulses fire.
+       No transient shows this (the same failure as P1).
+     - high
+     - M2 at 1.6 mA (gm/Id ~20, e_n ~0.6 nV/rtHz), quiet gate lines, the mirror's own band; two
+       poles in B were tried and were worse (doc/failures.rst).
+     - ``jitter`` ``noise_pe``, row ``noise_pe``, both ranges.
+     - open (signoff/pending ``noise_pe``), as P1.
+   * - F4
+     - func printed I_pe 9.3 uA from a half-biased copy. At full bias the copy gives 13.2 uA (A) and
+       14.3 uA (B): code 21 sits at 0.69 and 0.63 PE, and 20 uA is not reached.
+     - medium
+     - I_pe = 32 LSB within 3% at tt in both ranges (20 uA).
+     - ``func`` ``ipe_ua``; ``mc`` rows ``spread``, ``fire_1pe``, ``quiet_0p3pe``. ``func`` prints
+       ``thr21_pe``.
+     - answered at tt: I_pe 20.9 and 21.4 uA, 31.8 and 32.6 LSB (LSB 0.659 uA); thr21_pe 0.66 and 0.64.
+   * - F5
+     - jitter printed nothing (its op failed, and its .noise input named ``vdd``). delay and walk
+       printed nothing at ss_hot and ss_cold in A, mc lost 133 of 240 figures, and func's range-B op
+       failed.
+     - high
+     - Causes found and mended: the servo trim at its rail at ss_cold, pseudo-resistors barely on at
+       ss_cold, and the driver's common mode defined by its loop alone (doc/failures.rst). The servo
+       bench's supply ramp returns to the same operating point at every corner (no second state found).
+     - Every row at every corner and sample in the whole ``signoff run``; a figure that is missing
+       fails its row.
+     - answered: every bench prints its figure at every corner in both ranges and mc on all 240 samples in the whole run.
+   * - F6
+     - The README gave Rin 10.3 and 48.4 ohm, from an earlier discriminator stand-in, while the whole
+       run printed 25.9 and 78.3 ohm.
+     - low
+     - The README's table is read from the last whole run, and each figure names that run.
+     - The ``README.md`` results table, generated by ``tools/results_table.py`` from the last whole
+       run.
+     - answered.
+   * - F7
+     - func's second front end hangs on the same ``iref`` as the channel, so the channel ran near half
+       its bias: a swing of +-56 mV instead of +-100 mV, and an ``ipe_ua`` from a half-biased copy.
+     - medium
+     - One channel a deck. I_pe is read through a 0 V source inside the deck's own copy of the top
+       level, and the driver's 1 mA through the load is printed.
+     - ``func`` ``ipe_ua`` (a 0 V source inside the deck's own top level) and ``iout_ma``.
+     - answered: one channel a deck; ``iout_ma`` 0.999 mA at tt, 0.94 to 1.06 over the corners.
+   * - F8
+     - Without hysteresis, a 1-PE tail that falls through code 21 at 1 uA/ns with 0.05 PE of noise
+       can cross several times and give several output pulses.
+     - medium
+     - Hysteresis of <= 0.05 PE after the input stage. ``sn_disc`` has none in the first cut.
+     - A bench that adds seeded PWL noise (sized from .noise) to a 1-PE pulse and expects one output
+       pulse. Not written yet: ``signoff/pending`` ``hysteresis``.
+     - not built yet (signoff/pending)
+
+G1 to G5: review of the revised plan
+====================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 24 8
+
+   * - id
+     - finding
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - G1
+     - At ss_hot with wcs passives, the shaping RC (x1.25) and Rin's pole together put range A's I_pe
+       at 0.78 of tt and code 21 at 0.84 PE. A +2.1 sigma sample is left 0.12 fC of overdrive.
+     - high
+     - I_pe stays within 12% counted with the locked passive extremes, and Rin within 12% of tt over
+       the corners. The DAC's unit follows rsil where that still falls short.
+     - ``func`` ``ipe_ua`` at every corner (row ``function``); ``mc`` row ``fire_1pe`` at ss_hot.
+     - open (signoff/pending ``delay``, ``walk``): I_pe 0.87 of tt at ss_hot and 0.80 at ss_cold (range A), outside 12%.
+   * - G2
+     - With e_n 0.7 nV/rtHz, one pole, and the subtraction, sink, shaping resistor, mirror diode and
+       servo all adding noise, range B totals 0.08 to 0.11 PE rms against 0.07.
+     - high
+     - e_n ~0.6 nV/rtHz, M1 at 0.23 mA, sink and subtraction at low gm behind quiet gate lines. The
+       noise table per source at ss_hot is in ``sn_buffer.spice`` (replacement runs).
+     - ``jitter`` ``noise_pe`` in B at every corner (row ``noise_pe``).
+     - open (signoff/pending ``noise_pe``): range B 0.12 PE.
+   * - G3
+     - A 3 PE rest in A times k_B = 6 puts 336 uA at ``isum`` in B. At 0.5% matching, the servo's
+       sensing error is 0.084 PE against the 0.03 PE allotted.
+     - high
+     - I_rest is sized for the impedance at ``d`` (M1's gm·ro >= 20) and kept low. The servo's
+       sensing error is budgeted per range (0.03 PE sigma in B).
+     - ``mc`` row ``spread``, per range.
+     - partly answered: the mirror rests at 16 uA and the servo reads the net output, so neither the cancel sources nor the rest current enter the spread; spread 0.15 PE at tt (signoff/pending).
+   * - G4
+     - Range-B fingers switched only at their cascodes leave about 0.2 pF on the gate line, so three
+       quarters of A's 400 MHz pole becomes gm/C: +-15% of gm_d moves I_pe by +-5%.
+     - medium
+     - A finger that is off leaves the gate line (a pass device in B, a pull-down in A), or
+       R_sh >= 3/gm_d with the gates counted.
+     - ``func`` ``ipe_ua`` in A at every corner (row ``function``).
+     - answered: B's fingers leave the gate line through a pass gate and sit at vss when off.
+   * - G5
+     - A falling-edge eighth stage makes each register 7.5 stages, so a 16-bit frame meant to load
+       10110001 into the second register loads 11100010.
+     - medium
+     - Eight rising-edge stages loaded at csb's rise, and a separate falling-edge sdo flop that copies
+       the eighth.
+     - ``logic`` row ``logic_bench``, with a chained 16-bit frame.
+     - not built yet (signoff/pending)

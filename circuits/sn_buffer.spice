@@ -43,7 +43,7 @@ XFpn  vbp  vdd  vbpf vss sg13_lv_nmos w=0.5u  l=5u               $ keeps it on a
 XCp   vdd  vbpf vdd  vdd sg13_lv_pmos w=160u  l=25u   ng=16      $ ~36 pF to vdd
 * ---- input: M1, its sink, amplifier M2 ---------------------------------------
 XMS   in   vbnf vss  vss sg13_lv_nmos w=40u   l=1u    ng=20      $ 20 units, low gm
-XM2   x    in   vss  vss sg13_lv_nmos w=750u  l=0.25u ng=75      $ 1.5 mA, gm/Id ~20: e_n
+XM2   x    in   vss  vss sg13_lv_nmos w=750u  l=0.25u ng=75      $ 1.6 mA, gm/Id ~20: e_n
 XM2c  g    vc2  x    vss sg13_lv_nmos w=60u   l=0.13u ng=6       $ cascode: gain, low Cgd
 XRL   vdd  g    vss  rsil w=1u    l=240u                         $ 1.7 kohm, A ~30
 XMPL  g    vpl  vdd  vdd sg13_lv_pmos w=240u  l=0.35u ng=24      $ 1.4 mA; wide: ss_cold Vsd

@@ -181,7 +181,7 @@ F1 to F8: review of the first cut
      - The buffer gets 2.2 mA: crossover >= 300 MHz in A, the amplifier's pole >= 2.5 times above it,
        and Rin <= 12 ohm at tt in both ranges.
      - Rows ``rin``, ``pm`` (``fc_mhz`` printed), ``delay`` and ``walk`` at every corner.
-     - answered at tt: Rin 10.6 ohm, crossover 300 MHz (A) and 470 MHz (B), delay 2.3 ns, walk 0.7 ns, 4.2 mW; corners open.
+     - answered at tt: Rin 10.6 ohm, crossover 283 MHz in A (short of the 300 MHz aim) and 460 MHz in B, delay 2.3 ns, walk 0.7 ns, 4.2 mW; corners open.
    * - F2
      - Range B switched the mirror's input diode, which left ``d`` at a high impedance: Rin 78 ohm,
        crossover 16 MHz, and the 1-PE peak 7.8 ns after the charge.
@@ -196,7 +196,8 @@ F1 to F8: review of the first cut
      - Rin 10 ohm, a 400 MHz pole and 1.6 nV/rtHz give 0.21 PE rms in range B, so 0.3 PE pulses fire.
        No transient shows this (the same failure as P1).
      - high
-     - M2 at 1.6 mA (gm/Id ~20, e_n ~0.6 nV/rtHz), quiet gate lines, the mirror's own band; two
+     - M2 at 1.6 mA (gm/Id ~20 by the kit's device data; e_n was not simulated on its own), quiet
+       gate lines, the mirror's own band; two
        poles in B were tried and were worse (doc/failures.rst).
      - ``jitter`` ``noise_pe``, row ``noise_pe``, both ranges.
      - open (signoff/pending ``noise_pe``), as P1.
@@ -269,7 +270,8 @@ G1 to G5: review of the revised plan
      - With e_n 0.7 nV/rtHz, one pole, and the subtraction, sink, shaping resistor, mirror diode and
        servo all adding noise, range B totals 0.08 to 0.11 PE rms against 0.07.
      - high
-     - e_n ~0.6 nV/rtHz, M1 at 0.23 mA, sink and subtraction at low gm behind quiet gate lines. The
+     - M2 at 1.6 mA (e_n not simulated on its own), M1 at 0.23 mA, sink and subtraction at low gm
+       behind quiet gate lines. The
        noise table per source at ss_hot is in ``sn_buffer.spice`` (replacement runs).
      - ``jitter`` ``noise_pe`` in B at every corner (row ``noise_pe``).
      - open (signoff/pending ``noise_pe``): range B 0.12 PE.

@@ -123,3 +123,41 @@ operating points counted isum's DC gain, not the pulse's.
 
 Fix: code 5 (0.156 PE); volts per photoelectron from a 0.05 PE transient
 at the same point, over its first 3 ns.
+
+Discriminator: effective threshold ~1 PE, 4 ns to trip
+------------------------------------------------------
+Cause: the input bias set PMOS units against NMOS units (5% apart), the
+common gate ran near triode, and the comparing node was charged by 10 uA:
+mismatch runs at tt put the mean threshold near 1.0 PE for a 0.656 PE code.
+
+Fix: PMOS units against PMOS units through a local mirror, a low-impedance
+diode first node within ~30 mV of its trip, a cascoded 2x copy against a
+replica; delay 2.3 ns at tt (delay bench). The discriminator alone still
+takes 1.2 to 1.9 ns against its 0.8 ns budget.
+
+Servo: one sense finger against one unit
+----------------------------------------
+Cause: the servo held one output finger to one cancel unit; the other
+fingers and cancel units were outside its loop, and range B carries 42 of
+them: thr_pe sigma 0.42 PE in range B at tt (mc bench).
+
+Fix: the servo reads the net DC current from the output node to isum
+across a bypassed 10 kohm (a small differential pair into the integrator);
+0.15 PE sigma at tt in both ranges (whole run), still open.
+
+Servo net sensing: isolation resistors ate the pulse
+----------------------------------------------------
+Cause: 20 kohm rsil isolators (1430u long) from the output node to the
+servo's pair loaded that node with their substrate capacitance: I_pe at
+isum fell from 20.4 to 14.6 uA (func bench, tt).
+
+Fix: the pair's 2u x 2u gates sit on the nodes directly and the bypass is
+8 pF; I_pe 20.9 uA (A) and 21.4 uA (B) at tt.
+
+Range B gate pass at ss_cold
+----------------------------
+Cause: an NMOS pass (gate at 1.14 V, source at ~0.52 V) fed range B's
+fingers through several kohm at ss_cold; B's I_pe fell to 12.6 uA and the
+channel missed 1 PE there.
+
+Fix: a PMOS in parallel (gate rbn); range B fires at ss_cold (whole run).

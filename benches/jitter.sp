@@ -25,21 +25,20 @@ Iac     0 in dc 0 ac 1                                       $ noise input refer
 .include lib/sensor_check.inc
 .control
 * ---- code 5: the noise point --------------------------------------------------
-unlet jt_vn jt_d3 jt_d21 jt_tx jt_va jt_vb jt_base jt_lo jt_hi
+unlet jt_vn jt_d5 jt_d21 jt_tx jt_va jt_vb jt_base jt_lo jt_hi
 alterparam code=5
 alterparam pe=1
 reset
 op
-let jt_v3 = v(x1.isum)
-set jt_v3s = "$&jt_v3"
 noise v(x1.isum) iac dec 40 1k 2g
 let jt_vn = onoise_total
 set jt_vns = "$&jt_vn"
 * spectrum plot: point 120 of dec 40 from 1 kHz is 1 MHz
 setplot previous
-let jt_f3 = frequency[120]
-let jt_d3 = onoise_spectrum[120]
-set jt_d3s = "$&jt_d3"
+let jt_f5 = frequency[120]
+set jt_f5s = "$&jt_f5"
+let jt_d5 = onoise_spectrum[120]
+set jt_d5s = "$&jt_d5"
 * ---- code 21 at rest -----------------------------------------------------------
 alterparam code=21
 reset
@@ -56,32 +55,53 @@ tran 2p 12n
 meas tran jt_base avg v(x1.isum) from=3n to=5n
 meas tran jt_lo min v(x1.isum) from=5n to=8n
 meas tran jt_hi max v(x1.isum) from=5n to=8n
-let jt_dev = max(abs(jt_lo - jt_base), abs(jt_hi - jt_base))
-let jt_vpe = jt_dev/0.05
-set jt_vpes = "$&jt_vpe"
-* ---- slope of the 1-PE shape where it crosses the code-21 threshold ----------
-* shape in PE: deviation over the peak of the first 3 ns (the fast
-* spike: range B's slow tail, 14 ns, would read higher at isum)
-let jt_sum = jt_lo + jt_hi - 2*jt_base
-let jt_sg = 1
-if jt_sum < 0
-  let jt_sg = -1
+* ---- figures, each only when its measures exist -----------------------------
+set jt_h1 = "$?&jt_base"
+set jt_h2 = "$?&jt_lo"
+set jt_h3 = "$?&jt_hi"
+if ($jt_h1 = 1) & ($jt_h2 = 1) & ($jt_h3 = 1)
+  let jt_dev = max(abs(jt_lo - jt_base), abs(jt_hi - jt_base))
+  let jt_vpe = jt_dev/0.05
+  let jt_npe = $jt_vns/jt_vpe
+  let jt_vn_uv = $jt_vns*1e6
+  let jt_vpe_mv = jt_vpe*1e3
+  echo "vnoise_uv = $&jt_vn_uv"
+  echo "vpe_mv = $&jt_vpe_mv"
+  echo "noise_pe = $&jt_npe"
+  * slope of the 1-PE shape where it crosses the code-21 threshold; shape
+  * in PE: deviation over the peak of the first 3 ns (the fast spike:
+  * range B's slow tail, 14 ns, would read higher at isum)
+  let jt_sg = 1
+  if (jt_lo + jt_hi - 2*jt_base) < 0
+    let jt_sg = -1
+  end
+  let jt_shape = (v(x1.isum) - jt_base)/(jt_dev*jt_sg)
+  meas tran jt_tx when jt_shape=0.65625 td=5n rise=1
+  set jt_h4 = "$?&jt_tx"
+  if $jt_h4 = 1
+    let jt_ta = jt_tx - 5p
+    let jt_tb = jt_tx + 5p
+    meas tran jt_va find jt_shape at=jt_ta
+    meas tran jt_vb find jt_shape at=jt_tb
+  end
+  set jt_h5 = "$?&jt_va"
+  set jt_h6 = "$?&jt_vb"
+  if ($jt_h5 = 1) & ($jt_h6 = 1)
+    let jt_slope = (jt_vb - jt_va)/10p
+    let jt_fwhm_ps = 2.355*jt_npe/abs(jt_slope)*1e12
+    echo "fwhm_ps = $&jt_fwhm_ps"
+  else
+    echo "jitter: the 1-PE shape did not cross 0.656 PE; no fwhm_ps"
+  end
+else
+  echo "jitter: a 0.05 PE measure failed; no noise_pe or fwhm_ps"
 end
-let jt_shape = (v(x1.isum) - jt_base)/(jt_dev*jt_sg)
-meas tran jt_tx when jt_shape=0.65625 td=5n rise=1
-let jt_ta = jt_tx - 5p
-let jt_tb = jt_tx + 5p
-meas tran jt_va find jt_shape at=jt_ta
-meas tran jt_vb find jt_shape at=jt_tb
-let jt_slope = (jt_vb - jt_va)/10p
-let jt_npe = $jt_vns/$jt_vpes
-let jt_fwhm_ps = 2.355*jt_npe/abs(jt_slope)*1e12
-let jt_ratio = $jt_d3s/$jt_d21s
-let jt_vn_uv = $jt_vns*1e6
-let jt_vpe_mv = $jt_vpes*1e3
-echo "vnoise_uv = $&jt_vn_uv"
-echo "vpe_mv = $&jt_vpe_mv"
-echo "noise_ratio = $&jt_ratio"
-echo "noise_pe = $&jt_npe"
-echo "fwhm_ps = $&jt_fwhm_ps"
+* density ratio, only at 1 MHz
+let jt_ferr = abs($jt_f5s/1e6 - 1)
+if jt_ferr < 0.01
+  let jt_ratio = $jt_d5s/$jt_d21s
+  echo "noise_ratio = $&jt_ratio"
+else
+  echo "jitter: spectrum point 120 is not 1 MHz; no noise_ratio"
+end
 .endc

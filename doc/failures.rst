@@ -161,3 +161,21 @@ fingers through several kohm at ss_cold; B's I_pe fell to 12.6 uA and the
 channel missed 1 PE there.
 
 Fix: a PMOS in parallel (gate rbn); range B fires at ss_cold (whole run).
+
+Buffer: range B's cascode pull-up on the wrong gate
+---------------------------------------------------
+Cause: the pull-up that holds range B's cancel cascodes off in range A
+had its gate on rbn, so in range B it joined vbpc to vdd through the
+transmission gate; the bias cell fell into another state (vbp ~0 V) and
+the buffer's operating point was wrong (block bench, range B).
+
+Fix: its gate on range_b (on only in range A).
+
+Buffer: amplifier load at its edge at ss_cold
+---------------------------------------------
+Cause: V(g) = V(in) + VGS(M1) reaches 0.92 V at ss_cold, 1.14 V; the
+amplifier's PMOS load (115u/0.25u, then 160u/0.35u) sat in triode, M2 lost
+a fifth of its current and the channel's operating point was fragile.
+
+Fix: 240u/0.35u; +10 mV at ss_cold (channel op), still short of the
+plan's 50 mV (open, doc/design_review.rst R9).

@@ -79,7 +79,7 @@ XMTd  d    y    vdd  vdd sg13_lv_pmos w=32u   l=1u    ng=4       $ x2 into d
 * wide: the mirror's own poles set the band (rest gm at d, gate C on go)
 XMD   d    d    vss  vss sg13_lv_nmos w=2.5u  l=0.25u ng=5       $ 5 fingers, 16 uA
 XRSH  d    go   vss  rsil w=0.5u  l=7u                           $ 100 ohm: stopper only
-XCSA  go   vss  cap_cmim w=1u    l=1u                            $ 1.5 fF, kept for layout
+XCSA  go   vss  cap_cmim w=1u    l=1u                            $ 1.5 fF: no pole left, spare
 * ---- outputs, range A fingers ------------------------------------------------
 XMOA  oa   go   vss  vss sg13_lv_nmos w=5u    l=0.25u ng=10      $ k_A = 10/5; 0.25u: gate C
 XMOAc bo   vbnc oa   vss sg13_lv_nmos w=20u   l=0.5u  ng=10      $ cascode

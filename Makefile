@@ -38,6 +38,7 @@ test: setup unit signoff pending
 # measurement tests
 unit:
 	python3 tests/run_tests.py
+	python3 tools/mk_tail_noise.py --check
 
 # signoff run, each configuration
 signoff:

@@ -13,21 +13,7 @@
 * ---- probed top level --------------------------------------------------------
 * sn_channel with two 0 V ammeters at isum: one channel a deck, one iref
 .include ../circuits/sn_channel.spice
-.subckt sn_channel_m in outp outn iref range_b code0 code1 code2 code3 code4 code5 vdd vss
-Xbias  iref vbn vbnc vbp vbpc vdd vss sn_bias
-Xbuf   in isb range_b vbn vbnc vbp vbpc vdd vss sn_buffer
-Vam    isum isb    0                                         $ buffer ammeter
-Xdac   code0 code1 code2 code3 code4 code5 isd vbp vbpc vdd vss sn_dac
-Vdm    isd  isum   0                                         $ DAC ammeter
-Xdisc  isum dout doutb vbn vbp vdd vss sn_disc
-Xlvds  dout doutb outp outn vbn vbp vdd vss sn_lvds
-XWin   in    vss cap_cmim w=5.2u l=5.2u
-XWisum isum  vss cap_cmim w=3.6u l=3.6u
-XWd    dout  vss cap_cmim w=2.6u l=2.6u
-XWdb   doutb vss cap_cmim w=2.6u l=2.6u
-XWop   outp  vss cap_cmim w=3.6u l=3.6u
-XWon   outn  vss cap_cmim w=3.6u l=3.6u
-.ends sn_channel_m
+.include lib/channel_m.inc
 * ---- channel and sensor ------------------------------------------------------
 .param vdd=1.2 range_b=0 code=21 pe=1 t0=10n hv=54 ramp0=1 tramp=1n
 .include sensor.inc
@@ -45,23 +31,19 @@ tran 10p 75n
 .endc
 .include lib/fired.inc
 * ---- gain, threshold and swing -----------------------------------------------
+.include lib/ipe.inc
 .control
-unlet fn_base fn_peak fn_dac fn_vrest fn_vhi
+unlet fn_dac fn_vrest fn_vhi idac_ua thr_pe
 let fn_ta = t0 - 5e-9
 let fn_tb = t0 + 10e-9
 let fn_vd = v(outp) - v(outn)
-meas tran fn_base avg i(v.x1.vam) from=fn_ta to=t0
-meas tran fn_peak max i(v.x1.vam) from=t0 to=fn_tb
 meas tran fn_dac  avg i(v.x1.vdm) from=fn_ta to=t0
 meas tran fn_vrest avg fn_vd from=fn_ta to=t0
 meas tran fn_vhi  max fn_vd from=t0 to=fn_tb
-set fn_h1 = "$?&fn_base"
-set fn_h2 = "$?&fn_peak"
+set fn_h1 = "$?&ipe_ua"
 set fn_h3 = "$?&fn_dac"
-if ($fn_h1 = 1) & ($fn_h2 = 1)
-  let ipe_ua = (fn_peak - fn_base)*1e6
-  echo "ipe_ua = $&ipe_ua"
-  if ($fn_h3 = 1) & (ipe_ua > 0)
+if ($fn_h1 = 1) & ($fn_h3 = 1)
+  if ipe_ua > 0
     let idac_ua = fn_dac*1e6
     let thr_pe = idac_ua/ipe_ua
     echo "idac_ua = $&idac_ua"
@@ -70,8 +52,6 @@ if ($fn_h1 = 1) & ($fn_h2 = 1)
       echo "thr21_pe = $&thr_pe"
     end
   end
-else
-  echo "func: the ammeter measures failed; no ipe_ua"
 end
 set fn_h4 = "$?&fn_vrest"
 set fn_h5 = "$?&fn_vhi"

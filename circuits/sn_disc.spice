@@ -5,8 +5,9 @@
 * ---- sign chain --------------------------------------------------------------
 * net current into isum: the DAC's threshold minus the buffer's signal
 * dout high while net current leaves isum (time over threshold)
-* doutb its complement; no hysteresis in this cut (the plan allows
-* at most 0.05 PE, after the input stage)
+* doutb its complement; hysteresis after the input stage: once
+* fired, a small PMOS source pushes into n3, so the input must fall
+* back by ~0.04 PE more to release (a noisy tail gives one pulse)
 * ---- structure ---------------------------------------------------------------
 * isum -> common gate -> n1: low-Z diode with one unit standing
 * n1 -> 2x cascoded copy -> n3: compared with a replica's 2x copy
@@ -52,6 +53,11 @@ XMk   n3    n3    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u        $ clamp: small,
 * side offset of ~1.9 uA (0.11 PE) by the DC sweep, all four corners
 XMs   n4    n3    vdd   vdd  sg13_lv_pmos w=3u    l=0.13u        $ 1.5x XMpd: 2 vbn units at n3r
 XMsl  n4    vbn   vss   vss  sg13_lv_nmos w=4u    l=1u    ng=2   $ 2 NMOS units, 24 uA pull-down
+* ---- hysteresis --------------------------------------------------------------
+* ~0.6 uA at isum while fired (tail bench: n3 is the 2x copy, and
+* the trip loop adds gain): 0.019 to 0.045 PE over the corners
+XMh   nh    vbp   vdd   vdd  sg13_lv_pmos w=0.6u  l=1.5u         $ 0.05 PMOS unit, ~0.6 uA
+XMhs  n3    doutb nh    vdd  sg13_lv_pmos w=0.5u  l=0.13u        $ switch: on while fired
 * ---- CMOS gain ---------------------------------------------------------------
 * n4 rests near vdd and falls on firing; XI0 trips high (~0.7 V)
 XI0p  n5    n4    vdd   vdd  sg13_lv_pmos w=2u    l=0.13u        $ strong: trips high

@@ -1,0 +1,31 @@
+* ==============================================================================
+* hyst_wide -- trip at 14 uA, release at 11 uA, I_pe 10 uA
+* ==============================================================================
+* ---- waveform ----------------------------------------------------------------
+* triangle i(vramp): 0 at 0.1 us, 25 uA at 1.1 us, 0 at 2.1 us
+* dcopy rises at 0.66 us (14 uA up) and falls at 1.66 us (11 uA down);
+* a bump at 0.05 us, before the window, must not be taken as the rise
+* ---- expected ----------------------------------------------------------------
+* expect: ion_ua  = 14 +- 0.02
+* expect: ioff_ua = 11 +- 0.02
+* expect: hyst_pe = 0.3 +- 0.003
+* ---- netlist -----------------------------------------------------------------
+.csparam hy_ta = 0.1u
+.csparam hy_tb = 2.1u
+.csparam vddc  = 1.2
+Iramp   0 rmp pwl(0 0 0.1u 0 1.1u 25u 2.1u 0)
+Vramp   rmp 0 0
+Vd dcopy 0 pwl(0 0 0.04u 0 0.05u 1.2 0.06u 0 0.659u 0 0.661u 1.2 1.659u 1.2 1.661u 0)
+* ---- run ---------------------------------------------------------------------
+.control
+set num_threads=1
+tran 1n 2.2u 0 1n
+let ipe_ua = 10
+.endc
+* measurement under test
+.include ../../benches/lib/hyst.inc
+* end mark
+.control
+echo "@case-end"
+.endc
+.end

@@ -8,9 +8,14 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BENCH ?= func
 CORNER ?= tt
+CROSS_CONFIG  := runs/crossings.toml
+CROSS_CORNERS := x_ff_lv_hot x_ff_hv_hot x_ss_bcs_cold x_ff_wcs_cold
+CROSS_RANGED  := rin pm servo delay func
+CROSS_OUT     := build/signoff/crossings
 export PDK := ihp-sg13g2
+KLAYOUT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup demo test unit signoff pending sim mc-long bench-times clean
+.PHONY: all setup demo test unit signoff pending layout layout-png sim mc-long crossings bench-times clean
 
 all: test
 
@@ -35,18 +40,31 @@ demo: setup
 # measurement tests, signoff run per configuration, open list
 test: setup unit signoff pending
 
-# measurement tests
+# measurement tests, the crossings table's tests, then the noise
+# waveform's generator check
 unit:
 	python3 tests/run_tests.py
+	python3 tests/table_tests.py
 	python3 tools/mk_tail_noise.py --check
 
-# signoff run, each configuration
-signoff:
+# signoff run, each configuration; CI draws the GDS first
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # open list
 pending:
 	@echo "== signoff/pending (rows, cells and faults still open)"; cat signoff/pending
+
+# ---- layout ------------------------------------------------------------------
+# each drawn block into build/gds/, kit PCells
+layout:
+	$(KLAYOUT) -r layout/sn_buffer.py
+	$(KLAYOUT) -r layout/sn_disc.py
+
+# layout pictures for doc/
+layout-png:
+	$(KLAYOUT) -rd png=doc/sn_buffer_layout.png -r layout/sn_buffer.py
+	SN_DISC_PNG=doc/sn_disc_layout.png $(KLAYOUT) -r layout/sn_disc.py
 
 # ---- designing ---------------------------------------------------------------
 # one bench, one corner: make sim BENCH=jitter CORNER=ss_hot
@@ -58,6 +76,29 @@ sim: setup
 mc-long: setup
 	@mkdir -p runs
 	signoff sim signoff/snitra.toml mc --corner tt --samples 300 2>&1 | tee runs/mc-long.txt
+
+# corner crossings, once outside CI: each block's shortest bench at
+# each crossing of runs/crossings.toml, one run at a time; the log
+# keeps every line, misses too; doc/corners.rst gets the table
+crossings: setup
+	@mkdir -p runs
+	@{ dirty=$$(git status --porcelain -- circuits benches runs/crossings.toml \
+	      | awk '{print $$2}' | paste -sd' ' -); \
+	  echo "# crossings: started $$(date -u +%Y-%m-%dT%H:%MZ) at commit $$(git rev-parse --short HEAD)$${dirty:+; uncommitted: $$dirty}"; \
+	  for c in $(CROSS_CORNERS); do \
+	    for b in $(CROSS_RANGED); do \
+	      for r in 0 1; do \
+	        echo "== $$b $$c range_b=$$r"; \
+	        signoff sim $(CROSS_CONFIG) $$b --corner $$c --at range_b=$$r -j 1 \
+	          --out $(CROSS_OUT)/$$c/$$b-$$r; \
+	        echo "== exit $$?"; \
+	      done; \
+	    done; \
+	    echo "== cmfb $$c"; \
+	    signoff sim $(CROSS_CONFIG) cmfb --corner $$c -j 1 --out $(CROSS_OUT)/$$c/cmfb; \
+	    echo "== exit $$?"; \
+	  done; } 2>&1 | tee runs/crossings.log
+	python3 tools/crossings_table.py runs/crossings.log --config $(CROSS_CONFIG) --doc doc/corners.rst
 
 # wall and summed time per bench, last whole run
 bench-times:

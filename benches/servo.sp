@@ -1,4 +1,4 @@
-* servo -- the buffer's slow baseline servo: phase margin of its loop (Tian at the 2 kohm
+* servo -- the buffer's slow baseline servo: phase margin of its loop (Tian at the ~200 ohm
 * rsil XRSV in series with the trim device's gate, Norton injection, lib/tian.inc), then
 * its settling from a supply ramp (0 to vdd in 1 us): settle_us is the time after the ramp
 * until the servo node s stays within 5 mV of its value at 60 us (the op's servo voltage).
@@ -13,7 +13,8 @@ Iv      x1.xbuf.s x1.xbuf.sg dc 0 ac 0
 Ii      0 x1.xbuf.sg dc 0 ac 0
 * twin of XRSV, for R
 Vrt     rta 0 dc 0.1
-Xrt     rta rtb 0 rsil w=0.5u l=286u
+Xrt     rta rtm 0 rsil w=0.5u l=7u
+Xrt2    rtm rtb 0 rsil w=0.5u l=7u
 Vrtb    rtb 0 0
 .include lib/sensor_check.inc
 .control

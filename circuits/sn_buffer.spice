@@ -43,12 +43,13 @@ XFpn  vbp  vdd  vbpf vss sg13_lv_nmos w=0.5u  l=5u               $ keeps it on a
 XCp   vdd  vbpf vdd  vdd sg13_lv_pmos w=160u  l=25u   ng=16      $ ~36 pF to vdd
 * ---- input: M1, its sink, amplifier M2 ---------------------------------------
 XMS   in   vbnf vss  vss sg13_lv_nmos w=40u   l=1u    ng=20      $ 20 units, low gm
-XM2   x    in   vss  vss sg13_lv_nmos w=750u  l=0.25u ng=75      $ 1.6 mA, gm/Id ~20: e_n
+XM2   x    in   vss  vss sg13_lv_nmos w=1000u l=0.25u ng=100     $ 1.6 mA; wide: lower V(in)
 XM2c  g    vc2  x    vss sg13_lv_nmos w=60u   l=0.13u ng=6       $ cascode: gain, low Cgd
-XRL   vdd  g    vss  rsil w=1u    l=240u                         $ 1.7 kohm, A ~30
+XRL   vdd  g    vss  rsil w=1u    l=192u                         $ 1.35 kohm, A ~25: pm in B
 XMPL  g    vpl  vdd  vdd sg13_lv_pmos w=240u  l=0.35u ng=24      $ 1.4 mA; wide: ss_cold Vsd
-XRG   g    g1   vss  rsil w=2u    l=28u                          $ 100 ohm, loop break
-XM1   d1   g1   in   vss sg13_lv_nmos w=100u  l=0.13u ng=10      $ 0.23 mA, gm1 ~4 mS
+XRGa  g    g1m  vss  rsil w=2u    l=14u                          $ 100 ohm in two: loop break
+XRGb  g1m  g1   vss  rsil w=2u    l=14u                          $ two as drawn: pm twin
+XM1   d1   g1   in   vss sg13_lv_nmos w=60u   l=0.13u ng=6       $ 0.23 mA, gm1 ~4 mS
 * ---- local biases ------------------------------------------------------------
 XBl1  vpl0 vbnf vss  vss sg13_lv_nmos w=10u   l=1u    ng=5       $ 5 units, 50 uA
 XBl2  vpl0 vpl0 vdd  vdd sg13_lv_pmos w=10.5u l=0.35u            $ XMPL's diode, 1:23
@@ -70,7 +71,8 @@ XMF   d    vf   d1   vdd sg13_lv_pmos w=40u   l=0.13u ng=4       $ fold: d1 ~0.6
 XMX   d    vbnf vss  vss sg13_lv_nmos w=24u   l=1u    ng=12      $ 12 units: trim centred
 * ---- baseline servo trim -----------------------------------------------------
 * s falls when the mirror rests too high: less trim into d
-XRSV  s    sg   vss  rsil w=0.5u  l=286u                         $ 4 kohm, loop break
+XRSVa s    sgm  vss  rsil w=0.5u  l=7u                           $ ~200 ohm in two: loop break
+XRSVb sgm  sg   vss  rsil w=0.5u  l=7u                           $ two as drawn: servo twin
 XMT   y    sg   st   vss sg13_lv_nmos w=4u    l=1u    ng=2       $ trim device
 XRT   st   vss  vss  rsil w=0.5u  l=500u                         $ 7 kohm: range 0-80 uA
 XMTy  y    y    vdd  vdd sg13_lv_pmos w=16u   l=1u    ng=2       $ mirror diode
@@ -79,15 +81,14 @@ XMTd  d    y    vdd  vdd sg13_lv_pmos w=32u   l=1u    ng=4       $ x2 into d
 * wide: the mirror's own poles set the band (rest gm at d, gate C on go)
 XMD   d    d    vss  vss sg13_lv_nmos w=2.5u  l=0.25u ng=5       $ 5 fingers, 16 uA
 XRSH  d    go   vss  rsil w=0.5u  l=7u                           $ 100 ohm: stopper only
-XCSA  go   vss  cap_cmim w=1u    l=1u                            $ 1.5 fF: no pole left, spare
 * ---- outputs, range A fingers ------------------------------------------------
 XMOA  oa   go   vss  vss sg13_lv_nmos w=5u    l=0.25u ng=10      $ k_A = 10/5; 0.25u: gate C
 XMOAc bo   vbnc oa   vss sg13_lv_nmos w=20u   l=0.5u  ng=10      $ cascode
 * ---- outputs, range B fingers ------------------------------------------------
 * off: gates leave go and sit at vss; same band as A (two poles at
 * 200 and 300 MHz cost B noise and slope: doc/failures.rst)
-XSWB  go   range_b goB vss sg13_lv_nmos w=2u    l=0.13u          $ gate line pass
-XSWp  go   rbn  goB  vdd sg13_lv_pmos w=4u    l=0.13u            $ PMOS half: low R at ss
+XSWB  go   range_b goB vss sg13_lv_nmos w=8u    l=0.13u          $ gate line pass: ss_cold R
+XSWp  go   rbn  goB  vdd sg13_lv_pmos w=8u    l=0.13u            $ PMOS half: low R at ss
 XPDB  goB  rbn  vss  vss sg13_lv_nmos w=0.5u  l=0.13u            $ off: gate to vss
 XMOB  ob   goB  vss  vss sg13_lv_nmos w=16u   l=0.25u ng=32      $ k_B = 42/5
 XMOBc bo   vbnc ob   vss sg13_lv_nmos w=64u   l=0.5u  ng=32      $ cascode

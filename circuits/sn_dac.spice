@@ -3,14 +3,14 @@
 * ==============================================================================
 .subckt sn_dac code0 code1 code2 code3 code4 code5 isum vbp vbpc vdd vss
 * ---- scale -------------------------------------------------------------------
-* LSB = I_pe/32, I_pe the buffer's 1-PE peak at isum (~14 uA at tt,
-* both ranges): code 21 = 0.656 PE, code 63 = 1.97 PE
+* LSB = I_pe/32, I_pe the buffer's 1-PE peak at isum (~21.3 uA at
+* tt, both ranges): code 21 = 0.656 PE, code 63 = 1.97 PE
 * ---- unit cell ---------------------------------------------------------------
 * a copy of sn_bias's PMOS unit (vbp, vbpc) scaled by geometry, sized
-* for what the bias delivers (0.43 uA at tt, the channel's dac bench),
-* not for an ideal 10 uA; LSB source w=1u l=4u at VSG = vdd - vbp,
+* for what the bias delivers (func idac_ua at tt), not for an ideal
+* 10 uA; LSB source w=1.59u l=4u at VSG = vdd - vbp, ~0.67 uA;
 * long l for matching (A_VT / sqrt(W L))
-.param wsrc=1.57u lsrc=4u wcas=1u lcas=1u wsw=1u lsw=0.13u
+.param wsrc=1.59u lsrc=4u wcas=1u lcas=1u wsw=1u lsw=0.13u
 * ---- bits --------------------------------------------------------------------
 * each bit: source (vbp) -> cascode (vbpc) -> PMOS switch -> isum
 * bit i: one instance, m = 2^i (one mismatch draw a bit, as the kit

@@ -46,7 +46,7 @@ XMpd  n3r   n3r   vdd   vdd  sg13_lv_pmos w=4u    l=0.13u        $ reference dio
 * sink: 2x (unit + input), source: 2x unit; at rest the clamp takes
 * the excess (2x DAC) and holds n3 at 0.46 V, 0.23 V under the trip
 XMpc  n3    n3r   vdd   vdd  sg13_lv_pmos w=4u    l=0.13u        $ twin of XMpd, the reference
-XMk   n3    n3    vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u        $ clamp: small, 1/10 of XMs
+XMk   n3    n3    vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u        $ clamp: n3 rests nearer the trip
 * ---- trip device -------------------------------------------------------------
 * XMs at XMpd's density trips near n3r: the copies see equal VDS there;
 * trip while the clamp still carries ~1/10 of 2 vbn units: a firing-
@@ -56,7 +56,7 @@ XMsl  n4    vbn   vss   vss  sg13_lv_nmos w=4u    l=1u    ng=2   $ 2 NMOS units,
 * ---- hysteresis --------------------------------------------------------------
 * ~0.6 uA at isum while fired (tail bench: n3 is the 2x copy, and
 * the trip loop adds gain): 0.019 to 0.045 PE over the corners
-XMh   nh    vbp   vdd   vdd  sg13_lv_pmos w=0.6u  l=1.5u         $ 0.05 PMOS unit, ~0.6 uA
+XMh   nh    vbp   vdd   vdd  sg13_lv_pmos w=0.4u  l=1u           $ 0.05 PMOS unit, ~0.6 uA
 XMhs  n3    doutb nh    vdd  sg13_lv_pmos w=0.5u  l=0.13u        $ switch: on while fired
 * ---- CMOS gain ---------------------------------------------------------------
 * n4 rests near vdd and falls on firing; XI0 trips high (~0.7 V)

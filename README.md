@@ -56,6 +56,9 @@ Jitter and noise_pe are estimates from `.noise` (ngspice's devices are silent in
   signoff/pending. This is the test command; `.ci/run` calls it.
 - `make demo`: func and delay at tt in both ranges.
 - `make sim BENCH=jitter CORNER=ss_hot`: one bench at one corner.
+- `make crossings`: each block's shortest bench at the four corner crossings of
+  `runs/crossings.toml` (outside CI), logged to runs/crossings.log; writes the table of
+  `doc/corners.rst`.
 - `make bench-times`: the time of each bench of the last whole run.
 - `python3 tools/results_table.py`: this README's results table from the last whole run.
 

@@ -15,7 +15,7 @@ CROSS_OUT     := build/signoff/crossings
 export PDK := ihp-sg13g2
 KLAYOUT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup demo test unit signoff pending layout layout-png sim mc-long crossings bench-times clean
+.PHONY: all setup demo test unit signoff pending layout layout-png sim mc-long crossings schematic-sweep bench-times clean
 
 all: test
 
@@ -99,6 +99,12 @@ crossings: setup
 	    echo "== exit $$?"; \
 	  done; } 2>&1 | tee runs/crossings.log
 	python3 tools/crossings_table.py runs/crossings.log --config $(CROSS_CONFIG) --doc doc/corners.rst
+
+# every bench but mc on the schematics, at each row's corners:
+# the schematic column of the README's table
+schematic-sweep: setup
+	signoff sim signoff/snitra.toml func jitter delay walk rin pm servo cmfb power tail \
+	  --schematic --samples 0 --out build/schematic
 
 # wall and summed time per bench, last whole run
 bench-times:

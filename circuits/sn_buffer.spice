@@ -45,11 +45,11 @@ XCp   vdd  vbpf vdd  vdd sg13_lv_pmos w=160u  l=25u   ng=16      $ ~36 pF to vdd
 XMS   in   vbnf vss  vss sg13_lv_nmos w=40u   l=1u    ng=20      $ 20 units, low gm
 XM2   x    in   vss  vss sg13_lv_nmos w=1000u l=0.25u ng=100     $ 1.6 mA; wide: lower V(in)
 XM2c  g    vc2  x    vss sg13_lv_nmos w=60u   l=0.13u ng=6       $ cascode: gain, low Cgd
-XRL   vdd  g    vss  rsil w=1u    l=192u                         $ 1.35 kohm, A ~25: pm in B
+XRL   vdd  g    vss  rsil w=1u    l=142u                         $ 1.0 kohm: pm in B
 XMPL  g    vpl  vdd  vdd sg13_lv_pmos w=240u  l=0.35u ng=24      $ 1.4 mA; wide: ss_cold Vsd
 XRGa  g    g1m  vss  rsil w=2u    l=14u                          $ 100 ohm in two: loop break
 XRGb  g1m  g1   vss  rsil w=2u    l=14u                          $ two as drawn: pm twin
-XM1   d1   g1   in   vss sg13_lv_nmos w=60u   l=0.13u ng=6       $ 0.23 mA, gm1 ~4 mS
+XM1   d1   g1   in   vss sg13_lv_nmos w=100u  l=0.13u ng=10      $ 0.23 mA, gm1 ~4 mS
 * ---- local biases ------------------------------------------------------------
 XBl1  vpl0 vbnf vss  vss sg13_lv_nmos w=10u   l=1u    ng=5       $ 5 units, 50 uA
 XBl2  vpl0 vpl0 vdd  vdd sg13_lv_pmos w=10.5u l=0.35u            $ XMPL's diode, 1:23

@@ -11,7 +11,7 @@
 * ---- structure ---------------------------------------------------------------
 * isum -> common gate -> n1: low-Z diode with one unit standing
 * n1 -> 2x cascoded copy -> n3: compared with a replica's 2x copy
-* n3: small clamp holds the rest ~0.23 V under the trip
+* n3: small clamp holds the rest under the trip
 * n3 -> PMOS trip device -> n4 -> skewed inverter -> outputs
 * every ratio is PMOS unit against PMOS unit (vbp): the vbn and vbp
 * units differ by ~5% at tt (12.2 and 11.6 uA), so no vbn unit sets
@@ -25,33 +25,34 @@ XMcg  n1    vss   isum  vdd  sg13_lv_pmos w=24u   l=0.13u ng=6   $ moderate inve
 * of n1, so 1 PMOS unit stays in n1 (P/P, no vbn in the balance)
 XMpr  inl   vbp   vdd   vdd  sg13_lv_pmos w=16u   l=1u    ng=2   $ 2 PMOS units, 23 uA
 XMgl  vnl   vss   inl   vdd  sg13_lv_pmos w=9.6u  l=0.13u ng=2   $ CG replica: XMpr's VSD = XMbs's
-XMnr  vnl   vnl   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=2   $ local diode, 4u:1u a unit
-XMbn  n1    vnl   vss   vss  sg13_lv_nmos w=16u   l=1u    ng=4   $ 4 local units: VGS tracks XMd
+XMnr  vnl   vnl   vss   vss  sg13_lv_nmos w=8u    l=2u    ng=2   $ local diode, 4u:2u a unit, 16 um2
+XMbn  n1    vnl   vss   vss  sg13_lv_nmos w=16u   l=2u    ng=4   $ 4 local units, strong inversion
 * ---- first node n1 -----------------------------------------------------------
 * diode at 1 unit + net input: 0.37 V at the trip, 0.2 V below isum;
 * 4u/0.3u tracks the 4u:1u sink within ~10 mV at all four corners
-XMd   n1    n1    vss   vss  sg13_lv_nmos w=4u    l=0.3u         $ 12 uA at trip, gm 0.3 mS
-XMc   n2    n1    vss   vss  sg13_lv_nmos w=8u    l=0.3u  ng=2   $ 2x copy, current gain
+XMd   n1    n1    vss   vss  sg13_lv_nmos w=4u    l=0.5u         $ 12 uA at trip, 2 um2: matching
+XMc   n2    n1    vss   vss  sg13_lv_nmos w=8u    l=0.5u  ng=2   $ 2x copy, current gain
 XMcc  n3    isum  n2    vss  sg13_lv_nmos w=8u    l=0.3u  ng=2   $ cascode: hides n3 from n1
 * ---- replica of n1 -----------------------------------------------------------
 * same devices at exactly 1 PMOS unit: its copy is the 2x reference,
 * and the identical cascode cancels the copies' VDS error
 XMpq  i1r   vbp   vdd   vdd  sg13_lv_pmos w=8u    l=1u           $ 1 PMOS unit, 11.6 uA
 XMgr  n1r   vss   i1r   vdd  sg13_lv_pmos w=4.8u  l=0.13u        $ CG replica: VSD = XMbs's
-XMdr  n1r   n1r   vss   vss  sg13_lv_nmos w=4u    l=0.3u         $ twin of XMd
-XMcr  n2r   n1r   vss   vss  sg13_lv_nmos w=8u    l=0.3u  ng=2   $ twin of XMc
+XMdr  n1r   n1r   vss   vss  sg13_lv_nmos w=4u    l=0.5u         $ twin of XMd
+XMcr  n2r   n1r   vss   vss  sg13_lv_nmos w=8u    l=0.5u  ng=2   $ twin of XMc
 XMccr n3r   isum  n2r   vss  sg13_lv_nmos w=8u    l=0.3u  ng=2   $ twin of XMcc
-XMpd  n3r   n3r   vdd   vdd  sg13_lv_pmos w=4u    l=0.13u        $ reference diode, 20 uA
+XMpd  n3r   n3r   vdd   vdd  sg13_lv_pmos w=8u    l=0.3u  ng=4   $ reference diode, 4 fingers
 * ---- comparing node n3 -------------------------------------------------------
-* sink: 2x (unit + input), source: 2x unit; at rest the clamp takes
-* the excess (2x DAC) and holds n3 at 0.46 V, 0.23 V under the trip
-XMpc  n3    n3r   vdd   vdd  sg13_lv_pmos w=4u    l=0.13u        $ twin of XMpd, the reference
+* sink: 2x (unit + input), source: 2.5x unit (5:4 fingers): the DC
+* trip sits ~6 uA (0.3 PE) under the DAC, set by matched PMOS, so
+* the 1-PE spike has overdrive; at rest the clamp takes the excess
+XMpc  n3    n3r   vdd   vdd  sg13_lv_pmos w=10u   l=0.3u  ng=5   $ 5:4 of XMpd: early trip
 XMk   n3    n3    vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u        $ clamp: n3 rests nearer the trip
 * ---- trip device -------------------------------------------------------------
-* XMs at XMpd's density trips near n3r: the copies see equal VDS there;
-* trip while the clamp still carries ~1/10 of 2 vbn units: a firing-
-* side offset of ~1.9 uA (0.11 PE) by the DC sweep, all four corners
-XMs   n4    n3    vdd   vdd  sg13_lv_pmos w=3u    l=0.13u        $ 1.5x XMpd: 2 vbn units at n3r
+* XMs trips near n3r: the cascodes hide the small VDS difference;
+* the clamp still carries ~1/10 of 2 vbn units at the trip; with
+* XMpc's 5:4 the DC trip is ~6 uA under the DAC at tt (DC sweep)
+XMs   n4    n3    vdd   vdd  sg13_lv_pmos w=3u    l=0.13u        $ 2 vbn units near n3r
 XMsl  n4    vbn   vss   vss  sg13_lv_nmos w=4u    l=1u    ng=2   $ 2 NMOS units, 24 uA pull-down
 * ---- hysteresis --------------------------------------------------------------
 * ~0.6 uA at isum while fired (tail bench: n3 is the 2x copy, and

@@ -13,18 +13,18 @@ DEV = {
     "XMcg":  ("p",  24.0,  0.13,  6,   "n1",   "vss",  "isum"),
     "XMpr":  ("p",  16.0,  1.0,   2,   "inl",  "vbp",  "vdd"),
     "XMgl":  ("p",  9.6,   0.13,  2,   "vnl",  "vss",  "inl"),
-    "XMnr":  ("n",  8.0,   1.0,   2,   "vnl",  "vnl",  "vss"),
-    "XMbn":  ("n",  16.0,  1.0,   4,   "n1",   "vnl",  "vss"),
-    "XMd":   ("n",  4.0,   0.3,   1,   "n1",   "n1",   "vss"),
-    "XMc":   ("n",  8.0,   0.3,   2,   "n2",   "n1",   "vss"),
+    "XMnr":  ("n",  8.0,   2.0,   2,   "vnl",  "vnl",  "vss"),
+    "XMbn":  ("n",  16.0,  2.0,   4,   "n1",   "vnl",  "vss"),
+    "XMd":   ("n",  4.0,   0.5,   1,   "n1",   "n1",   "vss"),
+    "XMc":   ("n",  8.0,   0.5,   2,   "n2",   "n1",   "vss"),
     "XMcc":  ("n",  8.0,   0.3,   2,   "n3",   "isum", "n2"),
     "XMpq":  ("p",  8.0,   1.0,   1,   "i1r",  "vbp",  "vdd"),
     "XMgr":  ("p",  4.8,   0.13,  1,   "n1r",  "vss",  "i1r"),
-    "XMdr":  ("n",  4.0,   0.3,   1,   "n1r",  "n1r",  "vss"),
-    "XMcr":  ("n",  8.0,   0.3,   2,   "n2r",  "n1r",  "vss"),
+    "XMdr":  ("n",  4.0,   0.5,   1,   "n1r",  "n1r",  "vss"),
+    "XMcr":  ("n",  8.0,   0.5,   2,   "n2r",  "n1r",  "vss"),
     "XMccr": ("n",  8.0,   0.3,   2,   "n3r",  "isum", "n2r"),
-    "XMpd":  ("p",  4.0,   0.13,  1,   "n3r",  "n3r",  "vdd"),
-    "XMpc":  ("p",  4.0,   0.13,  1,   "n3",   "n3r",  "vdd"),
+    "XMpd":  ("p",  8.0,   0.3,   4,   "n3r",  "n3r",  "vdd"),
+    "XMpc":  ("p",  10.0,  0.3,   5,   "n3",   "n3r",  "vdd"),
     "XMk":   ("p",  0.6,   0.13,  1,   "n3",   "n3",   "vdd"),
     "XMs":   ("p",  3.0,   0.13,  1,   "n4",   "n3",   "vdd"),
     "XMsl":  ("n",  4.0,   1.0,   2,   "n4",   "vbn",  "vss"),
@@ -39,9 +39,10 @@ DEV = {
 }
 # dummies: shorted to the row's rail
 DUM = {
-    "DN1":   ("n",  4.0,   1.0),         # mirror row ends
-    "DN3":   ("n",  4.0,   0.3),         # copy and cascode rows
-    "DP13":  ("p",  4.0,   0.13),        # reference pair ends
+    "DN1":   ("n",  4.0,   2.0),         # mirror row ends
+    "DN5":   ("n",  4.0,   0.5),         # copy row ends
+    "DN3":   ("n",  4.0,   0.3),         # cascode row ends
+    "DP3":   ("p",  2.0,   0.3),         # reference pair ends
     "DP1":   ("p",  8.0,   1.0),         # vbp unit row ends
 }
 
@@ -51,15 +52,19 @@ ROWS = [
     # NMOS, bottom up, channel above the row
     ("nmir", "n", [("DN1", 1, 0), ("XMbn", 2, 0), ("XMnr", 2, 0), ("XMbn", 2, 1),
                    ("DN1", 1, 1)]),
-    ("ncpy", "n", [("DN3", 1, 0), ("XMcr", 1, 0), ("XMc", 1, 0), ("XMd", 1, 0),
-                   ("XMdr", 1, 1), ("XMc", 1, 1), ("XMcr", 1, 1), ("DN3", 1, 1)]),
+    ("ncpy", "n", [("DN5", 1, 0), ("XMcr", 1, 0), ("XMc", 1, 0), ("XMd", 1, 0),
+                   ("XMdr", 1, 1), ("XMc", 1, 1), ("XMcr", 1, 1), ("DN5", 1, 1)]),
     ("ncas", "n", [("DN3", 1, 0), ("XMccr", 1, 0), ("XMcc", 2, 0), ("XMccr", 1, 1),
                    ("DN3", 1, 1), ("XMsl", 2, 0), ("XI0n", 1, 1), ("XI1n", 1, 1),
                    ("XI2n", 1, 1)]),
     # PMOS, bottom up, channel under the row
-    ("plog", "p", [("DP13", 1, 0), ("XMpd", 1, 0), ("XMpc", 1, 1), ("DP13", 1, 1),
-                   ("XMk", 1, 0), ("XMhs", 1, 1), ("XMs", 1, 1), ("XI0p", 1, 1),
-                   ("XI1p", 1, 1), ("XI2p", 1, 1)]),
+    # logic first, under its NMOS; reference pair interdigitated, 5:4
+    # fingers, symmetric about the middle XMpc
+    ("plog", "p", [("XMk", 1, 0), ("XMhs", 1, 1), ("XMs", 1, 1), ("XI0p", 1, 1),
+                   ("XI1p", 1, 1), ("XI2p", 1, 1),
+                   ("DP3", 1, 0), ("XMpc", 1, 0), ("XMpd", 1, 1), ("XMpc", 1, 0),
+                   ("XMpd", 1, 1), ("XMpc", 1, 0), ("XMpd", 1, 1), ("XMpc", 1, 0),
+                   ("XMpd", 1, 1), ("XMpc", 1, 0), ("DP3", 1, 1)]),
     ("pcg",  "p", [("XMcg", 6, 0), ("XMgl", 2, 0), ("XMgr", 1, 0)]),
     ("punit", "p", [("DP1", 1, 0), ("XMbs", 1, 0), ("XMpr", 1, 0), ("XMbs", 1, 0),
                     ("XMpq", 1, 0), ("XMbs", 1, 0), ("XMh", 1, 0), ("XMbs", 1, 0),
@@ -77,11 +82,11 @@ TRACKS = {
     "nmir":  ["n1", "vss", "vnl"],
     "ncpy":  ["n1", "vss", "n1r", "n2", "n2r"],
     "ncas":  ["n3 n4 n5 doutb dout", "n2", "n2r", "isum vbn", "n3r", "vss"],
-    "plog":  ["n3 n4 n5 dout", "doutb", "nh", "n3r", "vdd"],
+    "plog":  ["n4 n5 dout", "n3", "doutb", "nh", "n3r", "vdd"],
     "pcg":   ["n1 n1r", "isum", "vss", "inl i1r", "vnl"],
     "punit": ["vdd", "vbp", "isum", "inl", "i1r", "nh"],
 }
-XOFF = {"pcg": 3.0, "plog": 2.0}      # row origins (um)
+XOFF = {"pcg": 3.0, "plog": 8.7}      # row origins (um)
 
 # ---- risers: Metal3 at x (um) joining a net's tracks in the rows named -------
 RISERS = {

@@ -19,8 +19,11 @@ Xsens   in hvn sn_sensor
 .save v(outp) v(outn) i(vchk)
 .include lib/sensor_check.inc
 * ---- transients and measures -------------------------------------------------
+* 50 ps is the largest step; gear's error control (reltol 1e-4) sets
+* the steps on the edges; 10 and 50 ps gave the same thr_pe on three
+* samples (hand-run, extracted blocks, tt) in less than half the time
 .control
-set mc_step = 10p
+set mc_step = 50p
 set mc_stop = 15n
 .endc
 .include lib/mc.inc

@@ -10,7 +10,7 @@
 * for what the bias delivers (func idac_ua at tt), not for an ideal
 * 10 uA; LSB source w=1.59u l=4u at VSG = vdd - vbp, ~0.67 uA;
 * long l for matching (A_VT / sqrt(W L))
-.param wsrc=1.59u lsrc=4u wcas=1u lcas=1u wsw=1u lsw=0.13u
+.param wsrc=1.75u lsrc=4u wcas=1u lcas=1u wsw=1u lsw=0.13u
 * ---- bits --------------------------------------------------------------------
 * each bit: source (vbp) -> cascode (vbpc) -> PMOS switch -> isum
 * bit i: one instance, m = 2^i (one mismatch draw a bit, as the kit

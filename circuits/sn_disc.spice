@@ -52,8 +52,8 @@ XMk   n3    n3    vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u        $ clamp: n3 res
 * XMs trips near n3r: the cascodes hide the small VDS difference;
 * the clamp still carries ~1/10 of 2 vbn units at the trip; with
 * XMpc's 5:4 the DC trip is ~6 uA under the DAC at tt (DC sweep)
-XMs   n4    n3    vdd   vdd  sg13_lv_pmos w=3u    l=0.13u        $ 2 vbn units near n3r
-XMsl  n4    vbn   vss   vss  sg13_lv_nmos w=4u    l=1u    ng=2   $ 2 NMOS units, 24 uA pull-down
+XMs   n4    n3    vdd   vdd  sg13_lv_pmos w=6u    l=0.13u        $ 4 vbn units near n3r
+XMsl  n4    vbn   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=2   $ ~4 NMOS units, ~48 uA: fast n4
 * ---- hysteresis --------------------------------------------------------------
 * ~0.6 uA at isum while fired (tail bench: n3 is the 2x copy, and
 * the trip loop adds gain): 0.019 to 0.045 PE over the corners

@@ -179,3 +179,79 @@ a fifth of its current and the channel's operating point was fragile.
 
 Fix: 240u/0.35u; +10 mV at ss_cold (channel op), still short of the
 plan's 50 mV (open, doc/design_review.rst R9).
+
+Buffer: amplifier load at ss_cold, second attempt
+-------------------------------------------------
+Cause: at ss_cold the load XMPL sat at Vsd 0.217 V against vdsat 0.206 V;
+its gds rose from 0.34 mS (tt) to 1.03 mS and the loop gain A fell from
+about 34 to 19 (channel op, hand-run); Rin read 15.2 ohm against 10.6 at
+tt and I_pe 0.80 of tt.
+
+Tried: XMPL 360u (Rin at ss_cold 14.6 ohm, little gain); M2 1400u
+(V(in) lower, Rin 11.1 ohm at ss_cold but range B's pm 55 deg at tt).
+Fix: M2 1000u (rin bench, schematic: 13.1 ohm at ss_cold, 9.8 at tt).
+
+Range B pass gate at ss_cold, second attempt
+--------------------------------------------
+Cause: the 2u NMOS and 4u PMOS pass into range B's fingers still set a
+pole with their gates at ss_cold: B's I_pe 16.4 uA against A's 18.2.
+
+Fix: both 8u; B's I_pe 18.5 uA at ss_cold (func, schematic).
+
+Buffer: 1.5 fF capacitor that the kit cannot draw
+-------------------------------------------------
+Cause: XCSA, a cap_cmim of 1u x 1u, is under the kit's MIM minimum
+(1.14 um side, 1.30 um2); the PCell raised an error inside KLayout, which
+still exited 0, and LVS found the drawn 1.15u square against 1u.
+
+Fix: XCSA removed; it set no pole (its comment said so already).
+
+Loop break after layout: phase margin not measured
+--------------------------------------------------
+Cause: the drawn gate stopper XRG came out of the extraction as two rsil
+of 14u, the pm bench's twin as one of 28u; the two ends' resistance
+made them differ by 4.5%. At 1 MHz the loop gain T is near -90 deg, so
+the small real part of Tian's combination changed sign and lib/tian.inc
+printed no pm_deg (pm bench, extracted, tt).
+
+Fix: XRG and the servo's break XRSV are two series rsil in the schematic
+as they are drawn, and each twin is the same pair: pm 67.5 deg in range A
+at tt with the extracted buffer (hand-run deck, then pm bench).
+
+Buffer: range B's phase margin after extraction
+-----------------------------------------------
+Cause: about 130 fF of wiring on the amplifier's output g (the loop's
+second pole) and 145 fF on in took range B's pm from 58 deg (schematic)
+to 48 deg at tt (pm bench, extracted buffer, first floorplan).
+
+Tried: RL 1.35 kohm (51.8 deg); with M1 60u as well (56.1 deg, but Rin
+12.2 ohm at tt and I_pe 0.77 of tt at ss_cold, func schematic).
+Fix: M1 kept at 100u, RL 1.0 kohm: 57.6 deg at tt, Rin 12.0 ohm (pm and
+rin benches, extracted buffer, first floorplan).
+
+Discriminator: slow first decision, high dynamic threshold
+----------------------------------------------------------
+Cause: the comparing node n3 rested 0.32 V under its trip (0.40 against
+0.72 V at tt); the 1-PE spike's overdrive needed about 1 ns to swing it,
+so the discriminator took 1.3 ns at tt and 1.8 ns at ss_cold (split by a
+hand-run func deck), and mc's threshold, found on the real pulse, read
+0.83 PE at tt against a DC trip of 0.55 PE.
+
+Fix: the clamp XMk widened to 0.6u (n3 rests nearer the trip), and a 5:4
+reference pair that sets the DC trip by matched PMOS: delay 2.10 ns at tt
+and 2.56 ns at ss_cold (delay bench, schematic); mc mean 0.65 PE at tt.
+
+Threshold spread: the discriminator's mismatch
+----------------------------------------------
+Cause: runs with the kit's per-instance mismatch switch (mm_ok=0) at tt,
+range A, 10 seeds: the buffer without mismatch 0.13 PE sigma, the
+discriminator without mismatch 0.03 PE; inside it, the n3 comparison
+0.068, the copies 0.090, the bias units and common gates 0.063 PE.
+
+Tried: a clamp as an NMOS follower driven by n4 (offset -0.5 uA, but n4
+coupled back onto n3: no firing at 1 PE at ss_cold); comparing at n1
+without a copy (DC sigma 0.041 PE, but n1 rested 0.1 to 0.2 V above its
+trip and never fired at tt); longer copies (l 1u: DC sigma 0.045 PE,
+delay 3.9 ns at ss_cold; l 0.5u kept: DC sigma 0.075 PE). On the real
+pulse the spread stays 0.14 PE at tt (mc, 10 seeds, schematic): the
+overdrive the spike needs varies with the small clamp's mismatch. Open.

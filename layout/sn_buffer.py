@@ -3,9 +3,12 @@
 # ==============================================================================
 # ---- wiring plan -------------------------------------------------------------
 # devices sit in rows, each row in its own guard ring
+# items top-aligned: terminals near the channel
 # every terminal: a vertical Metal2 strap up to its net's track
 # above each row: a channel, one horizontal Metal3 track a net
+# fast nets: first tracks, a free track either side
 # nets of several rows: a vertical Metal4 spine near their terminals
+# signal path: rows adjacent, devices of a net side by side
 import os
 import klayout.db as db
 
@@ -85,12 +88,13 @@ CMIM = {
 }
 PORTS = "in isum range_b vbn vbnc vbp vbpc vdd vss".split()
 INNER = "g g1 s sg d go bo".split()
+FAST  = "d1 d go goB oa ob bo isum g g1 x".split()
 
 
 # ---- matched rows ------------------------------------------------------------
-def centroid(names):
+def centroid(names, unit={}):
     """Symmetric interleave: left half spread evenly, right half mirrored."""
-    counts = {k: MOS[k][6] for k in names}
+    counts = {k: MOS[k][6] // unit.get(k, 1) for k in names}
     half = {k: n // 2 for k, n in counts.items()}
     odd = [k for k, n in counts.items() if n % 2]
     total = sum(half.values())
@@ -100,7 +104,7 @@ def centroid(names):
         k = max(half, key=lambda k: (half[k] * (i + 1) / total - done[k]) if done[k] < half[k] else -1e9)
         seq.append(k)
         done[k] += 1
-    return [(k, 1) for k in seq + odd + seq[::-1]]
+    return [(k, unit.get(k, 1)) for k in seq + odd + seq[::-1]]
 
 
 def dummy(name):
@@ -108,8 +112,10 @@ def dummy(name):
     return ("dum", MOS[name][4] / MOS[name][6], MOS[name][5], 1)
 
 
-MIRROR = centroid(["XMD", "XMOA", "XMOB"])       # one finger a unit
-SUBTR  = centroid(["XMPS", "XMCA", "XMCB"])      # one finger a unit
+MIRROR = centroid(["XMD", "XMOA", "XMOB"],       # 1, 5, 8 fingers a unit
+                  {"XMOA": 5, "XMOB": 8})
+SUBTR  = centroid(["XMPS", "XMCA", "XMCB"],      # two fingers a unit
+                  {"XMPS": 2, "XMCA": 2, "XMCB": 2})
 DUM_M  = dummy("XMD")                            # mirror row
 DUM_S  = dummy("XMPS")                           # subtraction row
 DUM_O  = dummy("XOa")                            # servo pair
@@ -117,27 +123,30 @@ DUM_P  = dummy("XOpa")                           # servo mirror
 
 # ---- floorplan: rows bottom to top -------------------------------------------
 ROWS = [
-    ("c", ["XCBY", "XCc2", "XCf"]),
+    # -- slow: gate-line capacitors, slow resistors, local biases
     ("n", [("XCn", 4), ("XCn", 4), "tap", ("XCS", 1), "tap", ("XCS", 1), "tap"]),
     ("n", [("XCn", 4), ("XCn", 4), "tap", ("XCS", 1), "tap", ("XCS", 1), "tap"]),
-    ("n", ["XMS", "XM2", "XM2c", "XM1", "XMX", "XBl1", "XMT", "XOt"]),
-    ("n", [DUM_M, DUM_M] + MIRROR + [DUM_M, DUM_M]),
-    ("n", ["XMOAc", "XMOBc", DUM_O, ("XOa", 1), ("XOb", 1), DUM_O,
-           "XMRn", "XSWB", "XPDB", "XTn", "XBc2", "XBc3", "XBr2", "XBr3",
-           "XBf2", "XFn", "XFpn"]),
+    ("p", [("XCp", 4), ("XCp", 4), ("XCl", 2)]),
+    ("p", [("XCp", 4), ("XCp", 4), ("XCl", 2)]),
+    ("r", ["XFl", "XRT", "XRSV", "XCc2", "XCf"]),
+    ("n", ["XBl1", "XMT", "XOt", "XMRn", "XTn", "XBc2", "XBc3", "XBr2",
+           "XBr3", "XBf2", "XFn", "XFpn"]),
+    ("p", ["XMTy", "XBl2", "XBc1", "XBr1", "XBf1", "XFp", "XMRp", "XTp",
+           "XTu", DUM_P, ("XOpa", 1), ("XOpb", 1), DUM_P]),
+    # -- signal path: subtraction, input, mirror, loads, output
     ("p", [DUM_S] + SUBTR + [DUM_S]),
-    ("p", ["XMCAc", "XMCBc", "XMPL", "XMF", "XMTy", "XMTd", "XBl2", "XBc1",
-           "XBr1", "XBf1", "XFp", "XMRp", "XSWp", "XTp", "XTu",
-           DUM_P, ("XOpa", 1), ("XOpb", 1), DUM_P]),
-    ("p", [("XCp", 4), ("XCp", 4), ("XCl", 2)]),
-    ("p", [("XCp", 4), ("XCp", 4), ("XCl", 2)]),
-    ("r", ["XRL", "XRG", "XFl", "XRSV", "XRT", "XRSH", "XRS"]),
+    ("n", ["XM1", "XRG", "XRL", "XM2c", "XM2", "XMS"]),
+    ("p", ["XMPL", "XMF", "XMTd"]),
+    ("n", ["XMX", "XRSH", "XSWB", "XPDB", DUM_M, DUM_M] + MIRROR +
+          [DUM_M, DUM_M, "XMOAc", "XMOBc", DUM_O, ("XOa", 1), ("XOb", 1), DUM_O]),
+    ("p", ["XSWp", "XMCAc", "XMCBc"]),
+    ("r", ["XRS", "XCBY"]),
 ]
 
 # ---- plan pitches (um) -------------------------------------------------------
-GAP     = 0.8            # between item extents
-RING_IN = 1.0            # ring to items
-CH_GAP  = 1.2            # ring to first track
+GAP     = 0.5            # between item extents
+RING_IN = 0.6            # ring to items
+CH_GAP  = 0.8            # ring to first track
 TRK_W   = 0.30           # Metal3 track width
 TRK_P   = 0.64           # track pitch
 STR_W   = 0.26           # Metal2 strap width
@@ -199,18 +208,33 @@ def mos_item(kind, wf, l, nf, d, g, s):
     xa = 0.30 + nf * pitch                     # Activ width
     edge = 0.31 if kind == "p" else 0.18
 
+    nv = min(2, max(1, int((wf - 0.12 - V) / VP) + 1))
+    bars = nf > 1                              # local Metal3 bars
+
     def draw(x, y):
         place(pcell("pmos" if kind == "p" else "nmos",
                     {"w": um(wf * nf), "l": um(l), "ng": str(nf)}), x, y)
-        terms = []
+        cols = {}
+        yv = y + wf - 0.06 - V / 2             # top via
         for k in range(nf + 1):                # source/drain columns
             xc = x + 0.15 + k * pitch
             rect("Metal1", xc - 0.13, y, xc + 0.13, y + wf)
-            nv = max(1, int((wf - 0.12 - V) / VP) + 1)
-            y0 = y + (wf - (nv - 1) * VP) / 2
-            for i in range(nv):
-                via("Via1", xc, y0 + i * VP)
-            terms.append((s if k % 2 == 0 else d, xc, y))
+            for i in range(nv):                # vias at the top only
+                via("Via1", xc, yv - i * VP)
+            cols.setdefault(s if k % 2 == 0 else d, []).append(xc)
+        ys = yv - (nv - 1) * VP - 0.15         # strap start
+        terms = []
+        yb = y + wf + 0.64 + 0.34 + TRK_W / 2  # first bar
+        for net, xs in cols.items():           # one strap a net
+            if len(xs) == 1:
+                terms.append((net, xs[0], ys))
+                continue
+            rect("Metal3", xs[0] - 0.15, yb - TRK_W / 2, xs[-1] + 0.15, yb + TRK_W / 2)
+            for xc in xs:
+                rect("Metal2", xc - STR_W / 2, ys, xc + STR_W / 2, yb + TRK_W / 2)
+                via("Via2", xc, yb)
+            terms.append((net, xs[0], yb - TRK_W / 2))
+            yb += TRK_P
         pb = y + wf + 0.18                     # gate bar
         xr = x + 0.34 + (nf - 1) * pitch + l
         rect("GatPoly", x - 0.75, pb, xr, pb + 0.46)
@@ -221,7 +245,7 @@ def mos_item(kind, wf, l, nf, d, g, s):
         via("Via1", x - 0.45, pb + 0.23)
         terms.append((g, x - 0.45, pb + 0.08))
         return terms
-    return (-0.75, xa + edge, -edge, wf + 0.64 + 0.18, draw)
+    return (-0.75, xa + edge, -edge, wf + 0.82 + (0.5 + 2 * TRK_P if bars else 0), draw)
 
 
 def tap_item(kind, h, net):
@@ -325,8 +349,8 @@ for kind, specs in ROWS:
             x0, x1, _, _, draw = it
             terms += draw(x - x0, yi0 + 0.3)
         else:
-            x0, x1, _, _, draw = it
-            terms += draw(x - x0, yd)
+            x0, x1, _, y1, draw = it
+            terms += draw(x - x0, ytop - y1)
         x += (x1 - x0) + GAP
     xin1 = x - GAP + RING_IN
     yin1 = ytop + RING_IN
@@ -349,12 +373,16 @@ for kind, specs in ROWS:
         y_ch = yin1 + rw + CH_GAP
     else:
         y_ch = ytop + CH_GAP
-    # tracks: the rail first, then nets in order of appearance
+    # tracks: the rail, fast nets spaced, then the rest
     nets = []
-    for n, _, _ in sorted(terms, key=lambda t: t[0] != rail):
+    for n, _, _ in sorted(terms, key=lambda t: (t[0] != rail, t[0] not in FAST)):
         if n not in nets:
             nets.append(n)
-    ty = {n: y_ch + TRK_W / 2 + i * TRK_P for i, n in enumerate(nets)}
+    ty, k = {}, 0
+    for i, n in enumerate(nets):
+        k += n in FAST or (i and nets[i - 1] in FAST)
+        ty[n] = y_ch + TRK_W / 2 + k * TRK_P
+        k += 1
     span = {}
     for n, xc, y0 in terms:
         rect("Metal2", xc - STR_W / 2, y0, xc + STR_W / 2, ty[n] + TRK_W / 2)
@@ -362,7 +390,7 @@ for kind, specs in ROWS:
         lo, hi = span.get(n, (xc, xc))
         span[n] = (min(lo, xc), max(hi, xc))
     channels.append((ty, span))
-    y_row = y_ch + len(nets) * TRK_P + ROW_GAP
+    y_row = y_ch + k * TRK_P + ROW_GAP
 
 # ---- spines and tracks -------------------------------------------------------
 rows_of = {}

@@ -80,7 +80,7 @@ mc-long: setup
 # corner crossings, once outside CI: each block's shortest bench at
 # each crossing of runs/crossings.toml, one run at a time; the log
 # keeps every line, misses too; doc/corners.rst gets the table
-crossings: setup
+crossings: setup layout
 	@mkdir -p runs
 	@{ dirty=$$(git status --porcelain -- circuits benches runs/crossings.toml \
 	      | awk '{print $$2}' | paste -sd' ' -); \

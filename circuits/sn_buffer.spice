@@ -8,20 +8,22 @@
 * the servo holds the net DC current from bo to isum at zero: it reads
 * the drop across XRS, so output fingers, cancel sources, subtraction
 * and mirror mismatch all sit inside its loop
-* ---- operating point, tt 1.20 V (block bench: bias, buffer, sensor) ----------
-* in 0.34 V, g 0.79 V, x 0.27 V, d1 0.79 V, d 0.44 V, servo s 0.61 V
-* M1 0.228 mA, M2 1.62 mA, fold 0.111 mA, mirror input 16 uA
-* bias cell and buffer supply 2.20 mA (A), 2.29 mA (B)
-* ---- headroom, ss_cold 1.14 V (channel op, PSP vdsat) ------------------------
-* V(in) = VGS(M2)          0.399 V; sink XMS Vds 0.40, vdsat 0.18: +0.22
-* V(g)  = V(in) + VGS(M1)  0.923 V; d1 0.912 V: M1 Vds 0.51 V
-* XMPL  Vsd 0.217, vdsat 0.206: +10 mV (short of R9's 50 mV)
+* ---- operating point, tt 1.20 V (channel op, schematic, range A) -----------
+* in 0.33 V, g 0.78 V, x 0.26 V, d1 0.79 V, d 0.44 V, servo s 0.60 V
+* M1 0.227 mA, M2 1.80 mA (XMPL 1.37, RL 0.42), fold 0.111 mA,
+* mirror input 16 uA
+* ---- headroom, ss_cold 1.14 V (channel op, schematic, PSP vdsat) -----------
+* V(in) = VGS(M2)          0.390 V; sink XMS Vds 0.39, vdsat 0.18: +0.21
+* V(g)  = V(in) + VGS(M1)  0.913 V; d1 0.912 V: M1 Vds 0.52 V
+* XMPL  Vsd 0.227, vdsat 0.206: +21 mV (short of R9's 50 mV)
 * XMPS  Vsd 0.228, vdsat 0.179: +49 mV
-* units XMCA, XMCB Vsd 0.138, vdsat 0.179: -41 mV, equal in both (the
+* units XMCA, XMCB Vsd 0.139, vdsat 0.179: -41 mV, equal in both (the
 *   bias cell's low-voltage cascode), inside the servo loop
 * XBc1  Vsd 0.125, vdsat 0.179: -54 mV (vc2 bias only)
 * bo 0.662 V, isum 0.657 V: output cascodes saturated
 * ---- noise at isum, ss_hot (block bench, isum held, 1 kHz to 2 GHz) ----------
+* from the cut before M2 1000u and RL 1.0 kohm (M2 750u, RL 1.7 kohm);
+* not rerun on this one: the jitter bench's noise_pe is current
 * total            1.12 uA (A, I_pe 20.5 uA: 0.055 PE), 3.05 uA (B, 22.4 uA: 0.136 PE)
 * sink XMS         0.11 uA (A)   0.45 uA (B)   ideal-source replacement
 * vbnf, vbpf lines 0.00 uA (A)   0.17 uA (B)   ideal-source replacement
@@ -43,7 +45,7 @@ XFpn  vbp  vdd  vbpf vss sg13_lv_nmos w=0.5u  l=5u               $ keeps it on a
 XCp   vdd  vbpf vdd  vdd sg13_lv_pmos w=160u  l=25u   ng=16      $ ~36 pF to vdd
 * ---- input: M1, its sink, amplifier M2 ---------------------------------------
 XMS   in   vbnf vss  vss sg13_lv_nmos w=40u   l=1u    ng=20      $ 20 units, low gm
-XM2   x    in   vss  vss sg13_lv_nmos w=1000u l=0.25u ng=100     $ 1.6 mA; wide: lower V(in)
+XM2   x    in   vss  vss sg13_lv_nmos w=1000u l=0.25u ng=100     $ 1.8 mA; wide: lower V(in)
 XM2c  g    vc2  x    vss sg13_lv_nmos w=60u   l=0.13u ng=6       $ cascode: gain, low Cgd
 XRL   vdd  g    vss  rsil w=1u    l=142u                         $ 1.0 kohm: pm in B
 XMPL  g    vpl  vdd  vdd sg13_lv_pmos w=240u  l=0.35u ng=24      $ 1.4 mA; wide: ss_cold Vsd

@@ -55,9 +55,9 @@ XMk   n3    n3    vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u        $ clamp: n3 res
 XMs   n4    n3    vdd   vdd  sg13_lv_pmos w=6u    l=0.13u        $ 4 vbn units near n3r
 XMsl  n4    vbn   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=2   $ ~4 NMOS units, ~48 uA: fast n4
 * ---- hysteresis --------------------------------------------------------------
-* ~0.6 uA at isum while fired (tail bench: n3 is the 2x copy, and
-* the trip loop adds gain): 0.019 to 0.045 PE over the corners
-XMh   nh    vbp   vdd   vdd  sg13_lv_pmos w=0.4u  l=1u           $ 0.05 PMOS unit, ~0.6 uA
+* ~0.4 uA at isum while fired (n3 is the 2x copy, and the trip
+* loop adds gain): at most 0.048 PE (tail bench, extracted, ss_cold A)
+XMh   nh    vbp   vdd   vdd  sg13_lv_pmos w=0.3u  l=1u           $ 0.04 PMOS unit, ~0.4 uA
 XMhs  n3    doutb nh    vdd  sg13_lv_pmos w=0.5u  l=0.13u        $ switch: on while fired
 * ---- CMOS gain ---------------------------------------------------------------
 * n4 rests near vdd and falls on firing; XI0 trips high (~0.7 V)

@@ -10,7 +10,8 @@ This table holds every finding of Snitra's design reviews: R1 to R9 on the first
 the second review of the plan, F1 to F8 on the first cut and G1 to G5 on the revised plan. Each row gives
 the failing case, a severity, what the plan or the circuit does about it, and the bench or row that
 covers it. The cases and fixes come from the design review and the architecture. The status comes from
-the whole ``signoff run signoff/snitra.toml`` named in ``README.md`` (schematic figures) and from
+the whole ``signoff run signoff/snitra.toml`` named in ``README.md`` (the buffer and the
+discriminator extracted from their layouts, the other blocks schematics) and from
 ``signoff/pending``. Rows are named as in ``signoff/snitra.limits.toml`` and ``signoff/snitra.toml``.
 This file replaces ``docs/review.md``.
 
@@ -44,7 +45,10 @@ R1 to R9: review of the first plan
        pole is made of rsil and cap_cmim, and the reference's shunt is now 100 Mohm.
      - ``func`` ``ipe_ua`` at every corner (row ``function``); ``mc`` rows ``fire_1pe`` and
        ``quiet_0p3pe`` at ss_hot and ff_cold.
-     - open (signoff/pending ``delay``, ``walk``, ``fire_1pe``): I_pe falls to 0.87 of tt at ss_hot and 0.80 at ss_cold; the channel still fires at every corner (row ``function``).
+     - open (signoff/pending ``delay``, ``walk``, ``fire_1pe``): extracted I_pe 16.5 uA at tt,
+       0.87 to 0.89 of it at ss_hot and ss_cold, 1.06 at ff_cold; the mc threshold at code 21
+       reads 0.72 PE at tt and 0.85 PE at ss_cold (range A means); the channel fires at every
+       corner (row ``function``).
    * - R3
      - A separate PMOS that cancels M1's 0.2 to 0.5 mA of bias matches to about 0.5%. That gives
        0.16 PE (A) and 0.47 PE (B) of threshold spread, against the 0.1 PE row.
@@ -52,7 +56,9 @@ R1 to R9: review of the first plan
      - A slow baseline servo (>= 10 us) trims the subtraction so that the buffer's DC output equals a
        copied reference. The spread target is <= 0.05 PE sigma.
      - ``mc`` row ``spread`` (``thr_pe`` sigma); ``servo`` row ``pm_servo``.
-     - open (signoff/pending ``spread``): the servo now holds the net output; 0.15 PE sigma at tt.
+     - open (signoff/pending ``spread``): 0.101 to 0.106 PE sigma at tt, 0.133 at ss_cold. Runs
+       with the kit's per-device mismatch switch put it in the discriminator (0.13 PE) and not in
+       the buffer (0.03 PE): the servo answers R3 (doc/failures.rst).
    * - R4
      - In range B the inner nodes of the string had no DC path. ngspice's transient operating-point
        fallback hid the failed operating point, and the sensor reads 294.8 pF where 320 pF was
@@ -73,7 +79,8 @@ R1 to R9: review of the first plan
        its operating point did not converge), about 0.1 PE short of the trip on the resting branch; the
        slope is that of a 0.05 PE response at the same point, at the code-21 level.
      - ``jitter`` row ``jitter`` (``fwhm_ps``), with ``noise_ratio`` printed beside it.
-     - answered for the estimate (``noise_ratio`` ~1.0 to 1.1); hysteresis not built yet (signoff/pending ``hysteresis``).
+     - answered for the estimate (``noise_ratio`` ~1.1 to 1.2); the hysteresis acts at n3, after
+       the input stage (F8).
    * - R6
      - A crossing measure that failed kept the value from the previous step, so the bisection in mc,
        func and delay could pass on stale or misread figures.
@@ -93,7 +100,9 @@ R1 to R9: review of the first plan
        within ~30 mV of its trip, compared against a replica copy; it takes 1.2 to 1.9 ns on the 1-PE
        waveform, over its 0.8 ns budget.
      - ``delay`` row ``delay`` on the 1-PE waveform; ``mc`` row ``fire_1pe`` at ss_hot.
-     - open (signoff/pending ``delay``, ``fire_1pe``): delay 2.3 ns at tt, 3.98 ns at ss_cold.
+     - partly answered: on the discriminator alone (``sn_disc.toml``, row ``delay_drawn``) the
+       1-PE waveform fires within 2.99 ns at every corner; the channel with both blocks extracted
+       reads 2.86 ns at tt and up to 3.50 ns at ss_hot (signoff/pending ``delay``).
    * - R8
      - mc as planned (4 corners x 2 ranges x 30 samples x 8 whole-channel transients) needed 40 to
        120 minutes on its own.
@@ -111,7 +120,8 @@ R1 to R9: review of the first plan
        point. The amplifier load has 10 mV and the PMOS units -41 mV (equal in all, inside the servo
        loop), short of 50 mV.
      - Every row at ss_cold; the headroom comments in ``circuits/sn_buffer.spice``.
-     - open: written, but the amplifier load and the unit sources are short of 50 mV at ss_cold (next step).
+     - open: written (schematic op at ss_cold); the amplifier load has 21 mV (M2 1000u lowered
+       V(in)), the PMOS units -41 mV inside the servo loop: short of 50 mV.
 
 P1 to P4: second review of the plan
 ===================================
@@ -144,7 +154,10 @@ P1 to P4: second review of the plan
        channel with the extracted buffer and discriminator, at the same corners and ranges.
      - Every row of ``signoff/snitra.toml`` on the extracted blocks; ``rin_drawn``
        (``sn_buffer.limits.toml``), ``delay_drawn`` (``sn_disc.limits.toml``); fault 3 (lvs).
-     - not built yet (signoff/pending)
+     - answered: both blocks drawn and extracted; every row runs on them. The wiring cost range B
+       9 degrees of pm on the first floorplan (58 to 48 at tt); after the second floorplan and
+       RL 1.0 kohm it reads 62.9 deg at tt and 63.4 at ff_cold (whole run). The layout fault is
+       caught by lvs.
    * - P3
      - If the mirror rests at 2 PE, the output clips there, only just above code 63 (63 x 0.625 uA =
        39.4 uA). The top threshold codes could then never fire.
@@ -181,7 +194,8 @@ F1 to F8: review of the first cut
      - The buffer gets 2.2 mA: crossover >= 300 MHz in A, the amplifier's pole >= 2.5 times above it,
        and Rin <= 12 ohm at tt in both ranges.
      - Rows ``rin``, ``pm`` (``fc_mhz`` printed), ``delay`` and ``walk`` at every corner.
-     - answered at tt: Rin 10.6 ohm, crossover 283 MHz in A (short of the 300 MHz aim) and 460 MHz in B, delay 2.3 ns, walk 0.7 ns, 4.2 mW; corners open.
+     - answered at tt (extracted): Rin 12.0 ohm, crossover 253 MHz in A and 416 MHz in B, 4.4 mW;
+       delay 2.86 ns and walk 0.98 ns at tt, both open at the slow corners.
    * - F2
      - Range B switched the mirror's input diode, which left ``d`` at a high impedance: Rin 78 ohm,
        crossover 16 MHz, and the 1-PE peak 7.8 ns after the charge.
@@ -191,7 +205,8 @@ F1 to F8: review of the first cut
        reads the summed output. No shaping capacitor is switched: both ranges keep the mirror's band.
      - Rows ``rin``, ``pm`` and ``function`` at ``range_b = 1``; fault
        ``tests/faults/range_inverted.patch`` fails ``function_tt``.
-     - answered: Rin 10.5 ohm and pm 61 degrees in B at tt; the range fault is caught by ``function_tt``.
+     - answered: Rin 12.0 ohm and pm 63 degrees in B at tt (extracted); the range fault, drawn in
+       the schematic and the layout script, is caught by ``function_tt``.
    * - F3
      - Rin 10 ohm, a 400 MHz pole and 1.6 nV/rtHz give 0.21 PE rms in range B, so 0.3 PE pulses fire.
        No transient shows this (the same failure as P1).
@@ -208,7 +223,9 @@ F1 to F8: review of the first cut
      - I_pe = 32 LSB within 3% at tt in both ranges (20 uA).
      - ``func`` ``ipe_ua``; ``mc`` rows ``spread``, ``fire_1pe``, ``quiet_0p3pe``. ``func`` prints
        ``thr21_pe``.
-     - answered at tt: I_pe 20.9 and 21.4 uA, 31.8 and 32.6 LSB (LSB 0.659 uA); thr21_pe 0.66 and 0.64.
+     - changed: the extracted buffer gives I_pe 16.5 and 16.0 uA at tt; the DAC unit is sized so
+       that the channel's threshold at code 21 (mc, 30 seeds) is 0.72 and 0.68 PE, not for 32 LSB
+       per I_pe, because the discriminator trips about 6 uA under the DAC current.
    * - F5
      - jitter printed nothing (its op failed, and its .noise input named ``vdd``). delay and walk
        printed nothing at ss_hot and ss_cold in A, mc lost 133 of 240 figures, and func's range-B op
@@ -240,10 +257,15 @@ F1 to F8: review of the first cut
      - Without hysteresis, a 1-PE tail that falls through code 21 at 1 uA/ns with 0.05 PE of noise
        can cross several times and give several output pulses.
      - medium
-     - Hysteresis of <= 0.05 PE after the input stage. ``sn_disc`` has none in the first cut.
-     - A bench that adds seeded PWL noise (sized from .noise) to a 1-PE pulse and expects one output
-       pulse. Not written yet: ``signoff/pending`` ``hysteresis``.
-     - not built yet (signoff/pending)
+     - Hysteresis after the input stage: a small PMOS source (XMh, switched by doutb through XMhs)
+       pushes into the comparing node n3 while fired.
+     - ``tail`` bench (``benches/tail.sp``): rows ``hysteresis`` (``hyst_pe`` <= 0.05 PE, a slow
+       triangle at ``isum``) and ``tail_one_pulse`` (``pulses`` = 1: one photoelectron at code 21
+       with seeded noise at ``isum`` sized from the jitter bench's .noise at ss_hot), both ranges,
+       every corner. A copy without the hysteresis also gave one pulse at tt in range B with this
+       seed (hand-run), so the row shows one pulse but does not by itself show chatter.
+     - answered: hysteresis at most 0.048 PE, one pulse at every corner in both ranges (tail
+       bench, extracted).
 
 G1 to G5: review of the revised plan
 ====================================
@@ -265,7 +287,9 @@ G1 to G5: review of the revised plan
      - I_pe stays within 12% counted with the locked passive extremes, and Rin within 12% of tt over
        the corners. The DAC's unit follows rsil where that still falls short.
      - ``func`` ``ipe_ua`` at every corner (row ``function``); ``mc`` row ``fire_1pe`` at ss_hot.
-     - open (signoff/pending ``delay``, ``walk``): I_pe 0.87 of tt at ss_hot and 0.80 at ss_cold (range A), outside 12%.
+     - open (signoff/pending ``delay``, ``walk``, ``fire_1pe``): extracted I_pe 0.87 to 0.89 of tt
+       at ss_hot and ss_cold, 1.06 at ff_cold, just outside 12% at ss_cold; the DAC's unit does
+       not follow rsil (not built).
    * - G2
      - With e_n 0.7 nV/rtHz, one pole, and the subtraction, sink, shaping resistor, mirror diode and
        servo all adding noise, range B totals 0.08 to 0.11 PE rms against 0.07.
@@ -282,7 +306,9 @@ G1 to G5: review of the revised plan
      - I_rest is sized for the impedance at ``d`` (M1's gm·ro >= 20) and kept low. The servo's
        sensing error is budgeted per range (0.03 PE sigma in B).
      - ``mc`` row ``spread``, per range.
-     - partly answered: the mirror rests at 16 uA and the servo reads the net output, so neither the cancel sources nor the rest current enter the spread; spread 0.15 PE at tt (signoff/pending).
+     - partly answered: the mirror rests at 16 uA and the servo reads the net output; range B's
+       spread (0.101 at tt) is no larger than A's (0.106): the rest current does not enter it
+       (signoff/pending ``spread``).
    * - G4
      - Range-B fingers switched only at their cascodes leave about 0.2 pF on the gate line, so three
        quarters of A's 400 MHz pole becomes gm/C: +-15% of gm_d moves I_pe by +-5%.
@@ -299,3 +325,67 @@ G1 to G5: review of the revised plan
        the eighth.
      - ``logic`` row ``logic_bench``, with a chained 16-bit frame.
      - not built yet (signoff/pending)
+
+C1 to C7: corners, crossings and layout
+=======================================
+
+Found while closing the corners and drawing the buffer and the discriminator; each is recorded
+with its cause and fix in ``doc/failures.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 24 8
+
+   * - id
+     - finding
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - C1
+     - The amplifier's PMOS load sat at its edge at ss_cold: loop gain 34 -> 19, Rin 15.2 ohm.
+     - medium
+     - M2 1000u lowers V(in) (load +21 mV at ss_cold); RL 1.0 kohm.
+     - ``rin`` at every corner; headroom comments in ``sn_buffer.spice``.
+     - partly answered: Rin 15.2 ohm at ss_cold, 12.0 at tt (extracted); R9 still short.
+   * - C2
+     - The first floorplan put 100 to 200 fF on each signal node: delay 3.4 and 4.1 ns at tt with
+       the buffer extracted; range B's pm 48 degrees.
+     - high
+     - A second floorplan with the signal path's rows side by side and local wiring on fast nets.
+     - Every row with the extracted buffer; ``pm`` at every corner.
+     - answered for pm (62.9 deg at tt in B); delay open (signoff/pending ``delay``).
+   * - C3
+     - The pm bench's twin of the gate stopper was one rsil, the drawn one two: Tian's combination
+       lost its sign at 1 MHz and printed no pm.
+     - medium
+     - The loop-break resistors are two series rsil in the schematic, the layout and the twins.
+     - ``pm`` and ``servo`` on the extracted buffer.
+     - answered.
+   * - C4
+     - The threshold spread comes from the discriminator (0.13 PE) and not from the buffer.
+     - high
+     - Longer copies and local sink, a 5:4 reference pair set by matched PMOS; two other
+       topologies tried and dropped.
+     - ``mc`` row ``spread``; per-device mismatch runs (doc/failures.rst).
+     - open (signoff/pending ``spread``).
+   * - C5
+     - The extracted channel's operating point failed at ss_cold in range A (servo, one mc sample).
+     - high
+     - rshunt 1 Tohm in [spice]; a failed operating point still fails its run (optran off).
+     - ``servo`` and ``mc`` at ss_cold.
+     - answered (hand-run decks of the whole run; the next whole run is named in README.md).
+   * - C6
+     - The crossings: ff MOS with wcs passives at 1.26 V, 0 C reads range B's pm lowest.
+     - medium
+     - Recorded in ``doc/corners.rst``; missed rows there are listed in ``signoff/pending``.
+     - ``make crossings`` (outside CI), extracted blocks.
+     - see ``doc/corners.rst``.
+   * - C7
+     - The mismatch run on extracted blocks takes about four times as long (470 MOS in the drawn
+       buffer against 60): CI past its 30-minute aim.
+     - medium
+     - mc's largest step 50 ps (the same thresholds on three samples, hand-run).
+     - ``tools/bench_times.py`` after each CI run (README.md, CI time).
+     - open: see README.md's CI time.
+

@@ -255,3 +255,71 @@ trip and never fired at tt); longer copies (l 1u: DC sigma 0.045 PE,
 delay 3.9 ns at ss_cold; l 0.5u kept: DC sigma 0.075 PE). On the real
 pulse the spread stays 0.14 PE at tt (mc, 10 seeds, schematic): the
 overdrive the spike needs varies with the small clamp's mismatch. Open.
+
+Buffer layout, first floorplan: slow signal path
+------------------------------------------------
+Cause: one Metal3 track a net across long rows put 100 to 200 fF of
+wiring on each signal node (d1 200, d 112, go 101, goB 125, bo 185 fF):
+with the buffer extracted alone the delay read 3.36 ns (A) and 4.09 ns
+(B) at tt against 2.09 ns on the schematic (delay bench).
+
+Fix: a second floorplan (signal-path rows side by side, fewer and larger
+mirror units, local bars on the fast nets): d1 75, d 42, go 22, goB 32,
+bo 96 fF; 2.55 and 2.57 ns (buffer extracted alone, tt), range B's pm
+61.8 deg at tt.
+
+Threshold after extraction: DAC unit for the schematic's I_pe
+-------------------------------------------------------------
+Cause: the extracted buffer gives I_pe 16.5 uA at tt against 19 uA on the
+schematic; with the discriminator's 5:4 reference pair the DAC unit
+needed for code 21 = 0.656 PE was not the schematic's. At wsrc 1.35u the
+mc threshold read 0.42 and 0.38 PE at tt (10 seeds, extracted) and 0.3 PE
+pulses fired on 2 and 3 seeds.
+
+Fix: wsrc 1.75u: mc threshold 0.72 and 0.68 PE at tt over 30 seeds
+(whole run). func's thr21_pe (DAC current over I_pe, 0.92 PE) is the
+DAC's figure, not the channel's threshold: the reference pair trips
+about 6 uA under the DAC current.
+
+Mismatch run on the extracted blocks: four times slower
+-------------------------------------------------------
+Cause: Magic writes every finger as a device (470 MOS in the drawn buffer
+against ~60 in its schematic); one mc sample took 1.8 minutes, about 60
+minutes for the locked 240 samples on 8 cores. Merging the parallel
+fingers into ng devices was tried and dropped: it moved the delay by
+0.2 ns (2.23 against 2.47 ns at tt), so it was not the same netlist.
+
+Fix: mc's largest step 10 ps -> 50 ps (gear's error control sets the
+edges): the same thr_pe on three samples (hand-run, extracted, tt) in
+0.8 instead of 1.8 minutes.
+
+Operating point of the extracted channel at ss_cold
+---------------------------------------------------
+Cause: with both blocks extracted, the servo bench's supply-ramp
+transient and one mc sample (27) at ss_cold, range A, stopped with "The
+operating point could not be simulated successfully" (whole run):
+floating wiring pieces (Magic's 1e15 ohm ties) and the servo's
+integrating node have no other DC path.
+
+Fix: rshunt=1e12 in [spice] (1 Tohm from every node to ground, 1 pA/V):
+both runs converge (servo settle_us 33.8 us, mc thr_pe 0.81 PE; hand-run
+decks of the whole run).
+
+Range fault after the layout
+----------------------------
+Cause: tests/faults/range_inverted.patch changed only the schematic; the
+channel now simulates the buffer from its layout, so the slip would not
+have reached the simulation (and the patch no longer applied after the
+pass gates' new widths).
+
+Fix: the patch swaps the same gates in layout/sn_buffer.py too and the
+fault entry redraws the layout (build = "make layout"); in a patched copy
+LVS matches and function_tt reads 0 in range B at tt.
+
+Hysteresis over 0.05 PE at the slow corners
+-------------------------------------------
+Cause: XMh 0.4u gave 0.055 PE at ss_cold and 0.054 PE at ss_hot in range
+A (tail bench, whole run, extracted): I_pe is lower there.
+
+Fix: XMh 0.3u: 0.048 PE at ss_cold and 0.047 PE at ss_hot (tail bench,
+extracted).

@@ -3,8 +3,10 @@
 Snitra is a SiPM timing channel for a time-of-flight PET readout chip in IHP SG13G2 at 1.2 V:
 a negative-feedback common-gate current buffer (range switch on its output fingers, slow baseline
 servo on its net output), a DC-coupled current discriminator, a 6-bit threshold DAC, bias mirrors
-and a scaled differential driver. Every block is on transistors and simulated from its schematic;
-nothing is drawn yet. Range A serves one 3x3 mm SiPM, range B a 2p4s array of them.
+and a scaled differential driver. Every block is on transistors; the buffer and the discriminator
+are drawn (klayout.db scripts on the kit's PCells, `layout/`), clean in the kit's DRC, matched in
+LVS and simulated from their extraction; the bias, the DAC and the driver are schematics. Range A
+serves one 3x3 mm SiPM, range B a 2p4s array of them.
 
 ```
  SiPM / 2p4s array -> in -> sn_buffer ==> isum -> sn_disc -> dout/doutb -> sn_lvds -> outp/outn
@@ -51,16 +53,34 @@ Jitter and noise_pe are estimates from `.noise` (ngspice's devices are silent in
 ## Pinout
 `sn_channel in outp outn iref range_b code0 code1 code2 code3 code4 code5 vdd vss`
 
+## Layout
+`layout/sn_buffer.py` (262.9 x 481.9 um) and `layout/sn_disc.py` (43.3 x 61.9 um) place the
+kit's PCells one at a time and wire them on a fixed plan: rows in guard rings, a Metal3 track a
+net, Metal2 straps, short local wiring on the fast nets. The mirror and the PMOS units on vbpf
+are common-centroid rows with dummies, the servo's sensing pair and the discriminator's copies
+and reference pair are matched with dummies. `signoff/sn_buffer.toml` and `signoff/sn_disc.toml`
+(kind analog) check DRC, LVS and extraction and hold the locked rows `rin_drawn` and
+`delay_drawn` on each block alone; `signoff/snitra.toml` runs every row with both blocks
+extracted. The layout fault `tests/faults/mirror_drain_open.patch` opens one output-mirror unit's
+drains and is caught by the buffer's LVS.
+
+![sn_buffer layout](doc/sn_buffer_layout.png) ![sn_disc layout](doc/sn_disc_layout.png)
+
 ## Commands
 - `make test`: the measurement tests, then `signoff run` on each configuration, then
   signoff/pending. This is the test command; `.ci/run` calls it.
 - `make demo`: func and delay at tt in both ranges.
 - `make sim BENCH=jitter CORNER=ss_hot`: one bench at one corner.
+- `make layout`: draws the buffer and the discriminator into build/gds/ (no GDS is committed);
+  `make layout-png` redraws the two pictures in doc/.
 - `make crossings`: each block's shortest bench at the four corner crossings of
   `runs/crossings.toml` (outside CI), logged to runs/crossings.log; writes the table of
   `doc/corners.rst`.
+- `make schematic-sweep`: every bench but mc on the schematics at each row's corners
+  (build/schematic), the schematic column of the table above.
 - `make bench-times`: the time of each bench of the last whole run.
-- `python3 tools/results_table.py`: this README's results table from the last whole run.
+- `python3 tools/results_table.py build/signoff/snitra RUN build/schematic RUN`: this README's
+  results table from the last whole run and the last schematic sweep.
 
 The project needs the sign-off command `signoff` (installed on the machine). Its last line
 SIGNOFF PASS is the only sign-off; SIGNOFF OPEN means that every failure is on signoff/pending.

@@ -56,7 +56,7 @@ R1 to R9: review of the first plan
      - A slow baseline servo (>= 10 us) trims the subtraction so that the buffer's DC output equals a
        copied reference. The spread target is <= 0.05 PE sigma.
      - ``mc`` row ``spread`` (``thr_pe`` sigma); ``servo`` row ``pm_servo``.
-     - open (signoff/pending ``spread``): 0.101 to 0.106 PE sigma at tt, 0.133 at ss_cold. Runs
+     - open (signoff/pending ``spread``): 0.108 and 0.103 PE sigma at tt, 0.133 at ss_cold. Runs
        with the kit's per-device mismatch switch put it in the discriminator (0.13 PE) and not in
        the buffer (0.03 PE): the servo answers R3 (doc/failures.rst).
    * - R4
@@ -264,8 +264,10 @@ F1 to F8: review of the first cut
        with seeded noise at ``isum`` sized from the jitter bench's .noise at ss_hot), both ranges,
        every corner. A copy without the hysteresis also gave one pulse at tt in range B with this
        seed (hand-run), so the row shows one pulse but does not by itself show chatter.
-     - answered: hysteresis at most 0.048 PE, one pulse at every corner in both ranges (tail
-       bench, extracted).
+     - answered in range A: hysteresis 0.034 to 0.048 PE and one pulse at every corner (tail
+       bench, extracted). Range B reads 0.012 PE at tt and -0.005 PE at ff_cold on the same
+       triangle: in B the measured release sits at the trip; why was not found (the row's bound
+       is a maximum and passes). One pulse in B at every corner.
 
 G1 to G5: review of the revised plan
 ====================================
@@ -307,7 +309,7 @@ G1 to G5: review of the revised plan
        sensing error is budgeted per range (0.03 PE sigma in B).
      - ``mc`` row ``spread``, per range.
      - partly answered: the mirror rests at 16 uA and the servo reads the net output; range B's
-       spread (0.101 at tt) is no larger than A's (0.106): the rest current does not enter it
+       spread (0.103 at tt) is no larger than A's (0.108): the rest current does not enter it
        (signoff/pending ``spread``).
    * - G4
      - Range-B fingers switched only at their cascodes leave about 0.2 pF on the gate line, so three
@@ -374,18 +376,21 @@ with its cause and fix in ``doc/failures.rst``.
      - high
      - rshunt 1 Tohm in [spice]; a failed operating point still fails its run (optran off).
      - ``servo`` and ``mc`` at ss_cold.
-     - answered (hand-run decks of the whole run; the next whole run is named in README.md).
+     - answered: every run at every corner and every mc sample gave its figures in the run
+       named in README.md (servo settle_us 33.8 us at ss_cold, range A).
    * - C6
      - The crossings: ff MOS with wcs passives at 1.26 V, 0 C reads range B's pm lowest.
      - medium
      - Recorded in ``doc/corners.rst``; missed rows there are listed in ``signoff/pending``.
      - ``make crossings`` (outside CI), extracted blocks.
-     - see ``doc/corners.rst``.
+     - range B's pm 56.1 deg there (met, extracted); delay missed at two crossings, listed in
+       ``signoff/pending`` (``crossing_delay``).
    * - C7
      - The mismatch run on extracted blocks takes about four times as long (470 MOS in the drawn
        buffer against 60): CI past its 30-minute aim.
      - medium
      - mc's largest step 50 ps (the same thresholds on three samples, hand-run).
      - ``tools/bench_times.py`` after each CI run (README.md, CI time).
-     - open: see README.md's CI time.
+     - open: ``make test`` took 2245 s on a clean clone (README.md, CI time), past the 30-minute
+       aim.
 

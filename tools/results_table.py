@@ -43,8 +43,8 @@ ROWS = [  # name, limit, worst is the largest (True) or the smallest
 ]
 # ---- figures printed beside the rows (not rows) ------------------------------
 EXTRA = [  # label, bench, figure, note
-    ("I_pe at isum (uA)", "func", "ipe_ua", "32 LSB within 3% at tt"),
-    ("code-21 threshold (PE)", "func", "thr21_pe", "0.656 by design"),
+    ("I_pe at isum (uA)", "func", "ipe_ua", "the buffer's 1-PE peak"),
+    ("DAC at code 21 over I_pe", "func", "thr21_pe", "the DAC's figure; the channel's threshold is mc's"),
     ("driver current (mA)", "func", "iout_ma", "1.0 within 10%"),
     ("hysteresis trip (uA)", "tail", "ion_ua", "tail bench, DC trip at isum"),
 ]

@@ -391,6 +391,6 @@ with its cause and fix in ``doc/failures.rst``.
      - medium
      - mc's largest step 50 ps (the same thresholds on three samples, hand-run).
      - ``tools/bench_times.py`` after each CI run (README.md, CI time).
-     - open: ``make test`` took 2245 s on a clean clone (README.md, CI time), past the 30-minute
-       aim.
+     - open: ``make test`` took 1973 and 2245 s on two clean clones (README.md, CI time), past
+       the 30-minute aim.
 

@@ -94,23 +94,24 @@ The project needs the sign-off command `signoff` (installed on the machine). Its
 SIGNOFF PASS is the only sign-off; SIGNOFF OPEN means that every failure is on signoff/pending.
 
 ## CI time
-`.ci/run` on a clean clone of commit fa75857 (2026-12-22, started 23:34 UTC, 8 cores): `make test`
-took 2245 s, past the 30-minute aim, most of it the mismatch run on the extracted blocks (470 MOS
-in the drawn buffer against about 60 in its schematic). Per bench of `signoff run
+`.ci/run` on a clean clone of commit d01b196 (2026-12-23, started 00:21 UTC, 8 cores): exit 0,
+SIGNOFF OPEN; `make test` took 1973 s, past the 30-minute aim (a clean clone of fa75857 took
+2245 s and gave the same values.csv), most of it the mismatch run on the extracted blocks (470
+MOS in the drawn buffer against about 60 in its schematic). Per bench of `signoff run
 signoff/snitra.toml` (`tools/bench_times.py`; func's wall span includes the range fault's rerun
 at the end):
 
 ```
 bench       runs   summed s   wall s
-cmfb           4       37.7     14.3
-delay          8      217.2     38.4
-func          16      989.1   2045.7
-jitter         8      517.7     73.7
-mc           240    13169.8   1676.5
-pm             8      100.9     27.0
-power          2       41.3     24.3
-rin            8       47.1     18.0
-servo          8      374.7     63.7
-tail           8      605.7    115.2
-walk           8      686.6     96.0
+cmfb           4       35.9     13.0
+delay          8      212.0     42.5
+func          16      900.3   1805.5
+jitter         8      473.5     70.1
+mc           240    11531.4   1464.9
+pm             8      100.7     24.6
+power          2       39.4     24.0
+rin            8       46.5     19.0
+servo          8      325.9     53.9
+tail           8      449.5     89.6
+walk           8      651.4    101.3
 ```

@@ -10,9 +10,11 @@
 * ---- noise -------------------------------------------------------------------
 * ngspice's devices are silent in transient: a seeded waveform of unit
 * rms (lib/tail_noise.inc, two poles at 350 MHz) is scaled to the rms
-* current at isum that the jitter bench's .noise gives at its worst
+* current at isum that the jitter bench's .noise gave at its worst
 * corner (ss_hot, whole run of 7dfdbc0, schematic): range A 0.051 PE,
-* B 0.124 PE of I_pe ~18.2 uA, rounded up to 0.95 and 2.3 uA
+* B 0.124 PE of I_pe ~18.2 uA, rounded up to 0.95 and 2.3 uA; the
+* extracted channel's is smaller (0.045 PE of 14.7 uA, 0.115 PE of
+* 14.5 uA at ss_hot), so this injects more noise than .noise gives
 * ---- channel and sensor ------------------------------------------------------
 .param vdd=1.2 range_b=0 code=21 pe=1 t0=2.6u hv=54 ramp0=1 tramp=1n
 .param inz={0.95u + range_b*1.35u}

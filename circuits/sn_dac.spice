@@ -3,12 +3,13 @@
 * ==============================================================================
 .subckt sn_dac code0 code1 code2 code3 code4 code5 isum vbp vbpc vdd vss
 * ---- scale -------------------------------------------------------------------
-* LSB = I_pe/32, I_pe the buffer's 1-PE peak at isum (~21.3 uA at
-* tt, both ranges): code 21 = 0.656 PE, code 63 = 1.97 PE
+* sized so that the channel's threshold at code 21 is near 0.656 PE
+* (mc, extracted blocks: 0.72 and 0.68 PE at tt); the discriminator
+* trips ~6 uA under the DAC current, so LSB is not I_pe/32
 * ---- unit cell ---------------------------------------------------------------
 * a copy of sn_bias's PMOS unit (vbp, vbpc) scaled by geometry, sized
 * for what the bias delivers (func idac_ua at tt), not for an ideal
-* 10 uA; LSB source w=1.59u l=4u at VSG = vdd - vbp, ~0.67 uA;
+* 10 uA; LSB source w=1.75u l=4u at VSG = vdd - vbp, ~0.72 uA;
 * long l for matching (A_VT / sqrt(W L))
 .param wsrc=1.75u lsrc=4u wcas=1u lcas=1u wsw=1u lsw=0.13u
 * ---- bits --------------------------------------------------------------------

@@ -28,8 +28,8 @@ XMgl  vnl   vss   inl   vdd  sg13_lv_pmos w=9.6u  l=0.13u ng=2   $ CG replica: X
 XMnr  vnl   vnl   vss   vss  sg13_lv_nmos w=8u    l=2u    ng=2   $ local diode, 4u:2u a unit, 16 um2
 XMbn  n1    vnl   vss   vss  sg13_lv_nmos w=16u   l=2u    ng=4   $ 4 local units, strong inversion
 * ---- first node n1 -----------------------------------------------------------
-* diode at 1 unit + net input: 0.37 V at the trip, 0.2 V below isum;
-* 4u/0.3u tracks the 4u:1u sink within ~10 mV at all four corners
+* diode at 1 unit + net input, 0.2 V below isum; 4u/0.5u against
+* the 4u:2u sink (their ~10 mV tracking was read at 0.3u and 1u)
 XMd   n1    n1    vss   vss  sg13_lv_nmos w=4u    l=0.5u         $ 12 uA at trip, 2 um2: matching
 XMc   n2    n1    vss   vss  sg13_lv_nmos w=8u    l=0.5u  ng=2   $ 2x copy, current gain
 XMcc  n3    isum  n2    vss  sg13_lv_nmos w=8u    l=0.3u  ng=2   $ cascode: hides n3 from n1
@@ -50,8 +50,8 @@ XMpc  n3    n3r   vdd   vdd  sg13_lv_pmos w=10u   l=0.3u  ng=5   $ 5:4 of XMpd: 
 XMk   n3    n3    vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u        $ clamp: n3 rests nearer the trip
 * ---- trip device -------------------------------------------------------------
 * XMs trips near n3r: the cascodes hide the small VDS difference;
-* the clamp still carries ~1/10 of 2 vbn units at the trip; with
-* XMpc's 5:4 the DC trip is ~6 uA under the DAC at tt (DC sweep)
+* the clamp still conducts at the trip; with XMpc's 5:4 the DC trip
+* is ~6 uA under the DAC at tt (tail ion_ua 8.8 against 15.2 uA)
 XMs   n4    n3    vdd   vdd  sg13_lv_pmos w=6u    l=0.13u        $ 4 vbn units near n3r
 XMsl  n4    vbn   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=2   $ ~4 NMOS units, ~48 uA: fast n4
 * ---- hysteresis --------------------------------------------------------------

@@ -100,8 +100,8 @@ R1 to R9: review of the first plan
        within ~30 mV of its trip, compared against a replica copy; it takes 1.2 to 1.9 ns on the 1-PE
        waveform, over its 0.8 ns budget.
      - ``delay`` row ``delay`` on the 1-PE waveform; ``mc`` row ``fire_1pe`` at ss_hot.
-     - partly answered: on the discriminator alone (``sn_disc.toml``, row ``delay_drawn``) the
-       1-PE waveform fires within 2.99 ns at every corner; the channel with both blocks extracted
+     - partly answered: with the discriminator extracted alone (``sn_disc.toml``, row
+       ``delay_drawn``) the channel's delay on the 1-PE waveform is at most 2.99 ns at every corner; the channel with both blocks extracted
        reads 2.86 ns at tt and up to 3.50 ns at ss_hot (signoff/pending ``delay``).
    * - R8
      - mc as planned (4 corners x 2 ranges x 30 samples x 8 whole-channel transients) needed 40 to
@@ -111,7 +111,8 @@ R1 to R9: review of the first plan
        gets 12 minutes. The 300-sample run is ``make mc-long``.
      - ``tools/bench_times.py`` after each CI run (``make bench-times``); the times are in
        ``README.md``.
-     - answered: mc took ~14 minutes of the ~16-minute whole run (``README.md``, CI time).
+     - open: on the extracted blocks mc took 1465 s (24 minutes) of a 1973 s ``make test`` on a clean
+       clone (``README.md``, CI time), over its 12-minute budget (C7).
    * - R9
      - The buffer's stack at ss_cold and 1.14 V (V(in), M1's gate with body effect, the amplifier's
        swing, each Vdsat) was not shown to fit.
@@ -145,7 +146,8 @@ P1 to P4: second review of the plan
        budget, and the buffer keeps a noise table per source at ss_hot.
      - ``jitter`` prints ``noise_pe``; project row ``noise_pe`` (<= 0.07 PE, both ranges) in
        ``signoff/snitra.toml``.
-     - open (signoff/pending ``noise_pe``): 0.116 PE in range B at tt after three attempts; 0.047 in A.
+     - open (signoff/pending ``noise_pe``): 0.109 PE in range B at tt (extracted) after three
+       attempts; 0.041 in A.
    * - P2
      - The extracted layout was checked only for Rin and the discriminator's delay. A layout that adds
        30% at M1's gate would take range B's margin from 60 to 53 degrees unseen.
@@ -300,7 +302,7 @@ G1 to G5: review of the revised plan
        behind quiet gate lines. The
        noise table per source at ss_hot is in ``sn_buffer.spice`` (replacement runs).
      - ``jitter`` ``noise_pe`` in B at every corner (row ``noise_pe``).
-     - open (signoff/pending ``noise_pe``): range B 0.12 PE.
+     - open (signoff/pending ``noise_pe``): range B 0.104 to 0.115 PE (extracted).
    * - G3
      - A 3 PE rest in A times k_B = 6 puts 336 uA at ``isum`` in B. At 0.5% matching, the servo's
        sensing error is 0.084 PE against the 0.03 PE allotted.

@@ -15,7 +15,7 @@ CROSS_OUT     := build/signoff/crossings
 export PDK := ihp-sg13g2
 KLAYOUT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup demo test unit signoff pending layout layout-png sim mc-long crossings schematic-sweep bench-times clean
+.PHONY: all setup demo test unit signoff pending layout layout-png sim mc-long nodeset crossings schematic-sweep bench-times clean
 
 all: test
 
@@ -40,11 +40,12 @@ demo: setup
 # measurement tests, signoff run per configuration, open list
 test: setup unit signoff pending
 
-# measurement tests, the crossings table's tests, then the noise
-# waveform's generator check
+# measurement tests, the crossings table's and the nodeset tool's
+# tests, then the noise waveform's generator check
 unit:
 	python3 tests/run_tests.py
 	python3 tests/table_tests.py
+	python3 tests/nodeset_tests.py
 	python3 tools/mk_tail_noise.py --check
 
 # signoff run, each configuration; CI draws the GDS first
@@ -76,6 +77,15 @@ sim: setup
 mc-long: setup
 	@mkdir -p runs
 	signoff sim signoff/snitra.toml mc --corner tt --samples 300 2>&1 | tee runs/mc-long.txt
+
+# the mismatch bench's operating-point guesses: sample 1 at tt and at
+# ss_cold in both ranges (signoff runs two samples at least), extracted
+# blocks; rerun after a circuit or layout change (a stale guess costs
+# only the gmin stepping it saves)
+nodeset: setup layout
+	rm -rf build/ns
+	signoff sim signoff/snitra.toml mc --corner tt,ss_cold --samples 2 --out build/ns
+	python3 tools/mk_nodeset.py $(foreach c,tt ss_cold,$(foreach r,0 1,build/ns/spec/mc/$(c)_range_b_$(r)_sample_1))
 
 # corner crossings, once outside CI: each block's shortest bench at
 # each crossing of runs/crossings.toml, one run at a time; the log

@@ -2,8 +2,13 @@
 * mc.inc -- one mismatch sample's firing and threshold (mc bench, R6/R8)
 * ==============================================================================
 * ---- interface ---------------------------------------------------------------
-* reads      pe              .param; set here by alterparam and reset,
-*                            left at the last step's value
+* reads      mc_pwl          string variable: the pwl vector of the deck's
+*                            pulse source, e.g. "@i.xsens.x1.iav[pwl]"
+*            mc_pe0          vector (.csparam): the pe that source was
+*                            parsed at; each step scales the pwl's values
+*                            (not its times) by pe / mc_pe0 with alter,
+*                            so the circuit and its mismatch draw are
+*                            parsed once; the parsed pwl is put back last
 *            t0              .param t0=5n and .csparam t0={t0} (s)
 *            v(outp) v(outn) top-level nodes
 *            mc_step mc_stop string variables (e.g. 5p, 15n): each step
@@ -19,9 +24,11 @@
 *                               all steps measured
 *            mc.inc: ...        a plain line per step
 *            mc_m_*             the meas lines
-* no figure  no mc_step, mc_stop or t0: a plain line, no figures
-*            no bracket, or a step that did not measure: a plain line
-*            saying why and no thr_pe
+* no figure  no mc_step, mc_stop, mc_pwl, mc_pe0 or t0, or a pwl with an
+*            odd count or no non-zero value: a plain line, no figures
+*            no bracket, or a step that did not measure, or an alter
+*            that did not take: a plain line saying why and no thr_pe
+*            (an mc_pwl naming no device is an ngspice error: void run)
 * seed       the tool's: no setseed here
 * plots      each transient's plot destroyed once read
 .control
@@ -48,6 +55,44 @@ set mc_have = "$?&t0"
 if $mc_have = 0
   echo "mc.inc: no vector t0 (the deck needs a .csparam of t0); no figures"
   set mc_go = 0
+end
+set mc_have = "$?&mc_pe0"
+if $mc_have = 0
+  echo "mc.inc: no vector mc_pe0 (the deck needs a .csparam of it); no figures"
+  set mc_go = 0
+end
+if $?mc_pwl = 0
+  echo "mc.inc: the deck sets no variable mc_pwl; no figures"
+  set mc_go = 0
+end
+* ---- pulse source ------------------------------------------------------------
+* mc_w0 the parsed pwl, mc_odd 1 on its values, 0 on its times
+if $mc_go = 1
+  let mc_w0 = $mc_pwl
+  set mc_have = "$?&mc_w0"
+  if $mc_have = 0
+    echo "mc.inc: $mc_pwl gives no vector; no figures"
+    set mc_go = 0
+  end
+end
+if $mc_go = 1
+  let mc_x   = length(mc_w0)
+  let mc_odd = vector(mc_x) - 2*floor(vector(mc_x)/2)
+  let mc_y   = mc_x - 2*floor(mc_x/2)
+  if (mc_x < 4) | (mc_y > 0)
+    echo "mc.inc: $mc_pwl holds $&mc_x numbers, not time-value pairs; no figures"
+    set mc_go = 0
+  end
+  let mc_y = vecmax(abs(mc_w0*mc_odd))
+  if mc_y = 0
+    echo "mc.inc: $mc_pwl has no non-zero value; no figures"
+    set mc_go = 0
+  end
+  if mc_pe0 <= 0
+    echo "mc.inc: mc_pe0 is not positive; no figures"
+    set mc_go = 0
+  end
+  unlet mc_x mc_y
 end
 * ---- steps -------------------------------------------------------------------
 * pe = 1.0, then 0.3: they bracket the threshold
@@ -90,14 +135,25 @@ while $mc_state < 9
   * leaves mc_ok, mc_f (0|1), mc_vf (mV)
   set mc_ok = 1
   set mc_prev = "$curplot"
-  alterparam pe = $mc_pe
-  reset
-  tran $mc_step $mc_stop
-  * a transient that made no new plot must not be read from the old one
-  strcmp mc_same $curplot $mc_prev
-  if $mc_same = 0
-    echo "mc.inc: pe $mc_pe made no transient plot"
+  unlet mc_w mc_wr mc_dw
+  let mc_w = mc_w0 * (1 + mc_odd*($mc_pe/mc_pe0 - 1))
+  alter $mc_pwl = [ $&mc_w ]
+  * the source must now hold the scaled pwl (6 digits as written)
+  let mc_wr = $mc_pwl
+  let mc_dw = vecmax(abs(mc_wr - mc_w) / (abs(mc_w) + 1e-30))
+  if mc_dw > 1e-5
+    echo "mc.inc: the alter of $mc_pwl to pe $mc_pe did not take"
     set mc_ok = 0
+    set mc_same = 0
+  end
+  if $mc_ok = 1
+    tran $mc_step $mc_stop
+    * a transient that made no new plot must not be read from the old one
+    strcmp mc_same $curplot $mc_prev
+    if $mc_same = 0
+      echo "mc.inc: pe $mc_pe made no transient plot"
+      set mc_ok = 0
+    end
   end
   if $mc_ok = 1
     set mc_have = "$?&time"
@@ -208,6 +264,10 @@ while $mc_state < 9
       set mc_state = 9
     end
   end
+end
+* ---- parsed pulse back --------------------------------------------------------
+if $mc_go = 1
+  alter $mc_pwl = [ $&mc_w0 ]
 end
 * ---- threshold ---------------------------------------------------------------
 if $mc_nbis = 5

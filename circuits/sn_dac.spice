@@ -4,14 +4,15 @@
 .subckt sn_dac code0 code1 code2 code3 code4 code5 isum vbp vbpc vdd vss
 * ---- scale -------------------------------------------------------------------
 * sized so that the channel's threshold at code 21 is near 0.656 PE
-* (mc, extracted blocks: 0.72 and 0.68 PE at tt); the discriminator
+* (1.75u gave mc means of 0.72 and 0.68 PE at tt, extracted blocks;
+* 1.67u gives 0.68 in range A without mismatch, hand-run); the discriminator
 * trips ~6 uA under the DAC current, so LSB is not I_pe/32
 * ---- unit cell ---------------------------------------------------------------
 * a copy of sn_bias's PMOS unit (vbp, vbpc) scaled by geometry, sized
 * for what the bias delivers (func idac_ua at tt), not for an ideal
-* 10 uA; LSB source w=1.75u l=4u at VSG = vdd - vbp, ~0.72 uA;
+* 10 uA; LSB source w=1.67u l=4u at VSG = vdd - vbp, ~0.69 uA;
 * long l for matching (A_VT / sqrt(W L))
-.param wsrc=1.75u lsrc=4u wcas=1u lcas=1u wsw=1u lsw=0.13u
+.param wsrc=1.67u lsrc=4u wcas=1u lcas=1u wsw=1u lsw=0.13u
 * ---- bits --------------------------------------------------------------------
 * each bit: source (vbp) -> cascode (vbpc) -> PMOS switch -> isum
 * bit i: one instance, m = 2^i (one mismatch draw a bit, as the kit

@@ -323,3 +323,50 @@ A (tail bench, whole run, extracted): I_pe is lower there.
 
 Fix: XMh 0.3u: 0.048 PE at ss_cold and 0.047 PE at ss_hot (tail bench,
 extracted).
+
+Mismatch run over the CI aim
+----------------------------
+Cause: each of a sample's seven steps re-parsed the deck (alterparam and
+reset, ~2 s) and found its operating point by gmin stepping (~730
+iterations: direct Newton fails from a zero start on the bias loop and
+the buffer): 44 to 48 s a sample, mc 1465 s of wall time in CI.
+
+Fix: mc.inc scales the sensor's pulse with alter (the deck and its
+mismatch draw parsed once) and mc.sp includes operating-point guesses
+(benches/lib/mc_nodeset.inc, from tools/mk_nodeset.py): 6 to 30
+iterations an operating point, ~22 s a sample; the same thr_pe, fires_1pe
+and fires_0p3pe on 16 runs (signoff sim, samples 1 and 2 at the four
+corners in both ranges, against the last whole run's logs).
+
+Delay and walk at the slow corners, blocks drawn (fourth attempt)
+-----------------------------------------------------------------
+Cause: split of the delay bench's transient (hand-run, both blocks
+extracted): isum moves at 1.06 ns (1.19 ns at ss_hot, range B), the
+comparing node n3 at 1.8 to 2.6 ns, doutb at 2.6 to 3.1 ns, and the
+output crosses zero 0.23 to 0.31 ns later. At the slow corners the code-21
+threshold sits at 0.79 to 0.86 PE (lower I_pe, fixed DAC), so the spike's
+overdrive is small. Drawing costs ~0.45 ns in the buffer and ~0.34 ns in
+the discriminator at ss_hot, range B (extracted buffer with the
+schematic discriminator 3.16 ns, both schematic 2.68 ns).
+
+Tried, each on hand-run delay decks at tt (A), ss_cold (A, B) and ss_hot
+(B):
+
+1. DAC unit 1.67u, code 21 back near 0.656 PE (0.683 in range A without
+   mismatch, hand-run mc deck): 3.50 -> 3.36 ns at ss_hot (B), 3.42 ->
+   3.25 ns at ss_cold (A); walk 1.22 ns at ss_cold (A). Kept.
+2. The discriminator's trip stage halved (XMs 3u, XMsl 4u) with XI0p 3u:
+   0.1 ns faster on the schematic discriminator; doubled, 0.2 ns slower
+   (n3's load). Not drawn: too small alone.
+3. Two units standing in XMd (XMbs 6 units, a 9:8 reference pair): 0.2 ns
+   faster at an equal threshold, but the threshold's sigma rose from 0.098
+   to 0.132 PE (16 seeds, tt, range A, schematic discriminator). Dropped.
+4. The driver's predriver doubled: no change (the pads' 100 ohm and 2 pF
+   set the output's edge).
+5. Sensitivity, not a design: the buffer's wiring on d, go and goB scaled
+   to 0.6 gives jitter 299 ps at ss_hot (B) and walk 1.16 ns at ss_cold
+   (A); every signal net's wiring at 0.3 gives delay 2.99 ns and walk
+   1.005 ns. The mirror row's tracks (d over 76 um, go 45 um, goB 48 um)
+   are the next layout step.
+
+Fix: open (signoff/pending: delay, walk, jitter).

@@ -86,6 +86,9 @@ drains and is caught by the buffer's LVS.
   `doc/corners.rst`.
 - `make schematic-sweep`: every bench but mc on the schematics at each row's corners
   (build/schematic), the schematic column of the table above.
+- `make nodeset`: one mismatch sample at tt and at ss_cold in both ranges, then
+  `tools/mk_nodeset.py` writes `benches/lib/mc_nodeset.inc`, the mc bench's operating-point
+  guesses (starting points only; rerun after a circuit or layout change).
 - `make bench-times`: the time of each bench of the last whole run.
 - `python3 tools/results_table.py build/signoff/snitra RUN build/schematic RUN`: this README's
   results table from the last whole run and the last schematic sweep.

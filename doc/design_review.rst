@@ -45,10 +45,10 @@ R1 to R9: review of the first plan
        pole is made of rsil and cap_cmim, and the reference's shunt is now 100 Mohm.
      - ``func`` ``ipe_ua`` at every corner (row ``function``); ``mc`` rows ``fire_1pe`` and
        ``quiet_0p3pe`` at ss_hot and ff_cold.
-     - open (signoff/pending ``delay``, ``walk``, ``fire_1pe``): extracted I_pe 16.5 uA at tt,
-       0.87 to 0.89 of it at ss_hot and ss_cold, 1.06 at ff_cold; the mc threshold at code 21
-       reads 0.72 PE at tt and 0.85 PE at ss_cold (range A means); the channel fires at every
-       corner (row ``function``).
+     - open (signoff/pending ``delay``, ``walk``, ``fire_1pe``): extracted I_pe 16.4 uA at tt,
+       0.87 to 0.90 of it at ss_hot and ss_cold, 1.05 to 1.07 at ff_cold; the mc threshold at code 21
+       reads 0.67 PE at tt and 0.79 PE at ss_cold (range A means, DAC unit 1.67u); the channel
+       fires at every corner (row ``function``).
    * - R3
      - A separate PMOS that cancels M1's 0.2 to 0.5 mA of bias matches to about 0.5%. That gives
        0.16 PE (A) and 0.47 PE (B) of threshold spread, against the 0.1 PE row.
@@ -101,8 +101,9 @@ R1 to R9: review of the first plan
        waveform, over its 0.8 ns budget.
      - ``delay`` row ``delay`` on the 1-PE waveform; ``mc`` row ``fire_1pe`` at ss_hot.
      - partly answered: with the discriminator extracted alone (``sn_disc.toml``, row
-       ``delay_drawn``) the channel's delay on the 1-PE waveform is at most 2.99 ns at every corner; the channel with both blocks extracted
-       reads 2.86 ns at tt and up to 3.50 ns at ss_hot (signoff/pending ``delay``).
+       ``delay_drawn``) the channel's delay on the 1-PE waveform is at most 2.89 ns at every corner;
+       the channel with both blocks extracted reads 2.77 ns at tt and up to 3.36 ns at ss_hot
+       (signoff/pending ``delay``).
    * - R8
      - mc as planned (4 corners x 2 ranges x 30 samples x 8 whole-channel transients) needed 40 to
        120 minutes on its own.
@@ -111,8 +112,9 @@ R1 to R9: review of the first plan
        gets 12 minutes. The 300-sample run is ``make mc-long``.
      - ``tools/bench_times.py`` after each CI run (``make bench-times``); the times are in
        ``README.md``.
-     - open: on the extracted blocks mc took 1465 s (24 minutes) of a 1973 s ``make test`` on a clean
-       clone (``README.md``, CI time), over its 12-minute budget (C7).
+     - partly answered: ``make test`` took 1450 s on a clean clone of 9b1b7f6 (``README.md``, CI
+       time), inside 30 minutes; mc took 817 s of it, over its 12-minute budget. Each sample now
+       parses the channel once and starts its operating points from guesses (C7).
    * - R9
      - The buffer's stack at ss_cold and 1.14 V (V(in), M1's gate with body effect, the amplifier's
        swing, each Vdsat) was not shown to fit.
@@ -197,7 +199,7 @@ F1 to F8: review of the first cut
        and Rin <= 12 ohm at tt in both ranges.
      - Rows ``rin``, ``pm`` (``fc_mhz`` printed), ``delay`` and ``walk`` at every corner.
      - answered at tt (extracted): Rin 12.0 ohm, crossover 253 MHz in A and 416 MHz in B, 4.4 mW;
-       delay 2.86 ns and walk 0.98 ns at tt, both open at the slow corners.
+       delay 2.77 ns and walk 0.91 ns at tt, both open at the slow corners.
    * - F2
      - Range B switched the mirror's input diode, which left ``d`` at a high impedance: Rin 78 ohm,
        crossover 16 MHz, and the 1-PE peak 7.8 ns after the charge.
@@ -225,9 +227,9 @@ F1 to F8: review of the first cut
      - I_pe = 32 LSB within 3% at tt in both ranges (20 uA).
      - ``func`` ``ipe_ua``; ``mc`` rows ``spread``, ``fire_1pe``, ``quiet_0p3pe``. ``func`` prints
        ``thr21_pe``.
-     - changed: the extracted buffer gives I_pe 16.5 and 16.0 uA at tt; the DAC unit is sized so
-       that the channel's threshold at code 21 (mc, 30 seeds) is 0.72 and 0.68 PE, not for 32 LSB
-       per I_pe, because the discriminator trips about 6 uA under the DAC current.
+     - changed: the extracted buffer gives I_pe 16.4 and 16.0 uA at tt; the DAC unit (1.67u) is
+       sized so that the channel's threshold at code 21 (mc, 30 seeds) is 0.67 and 0.63 PE, not for
+       32 LSB per I_pe, because the discriminator trips about 6 uA under the DAC current.
    * - F5
      - jitter printed nothing (its op failed, and its .noise input named ``vdd``). delay and walk
        printed nothing at ss_hot and ss_cold in A, mc lost 133 of 240 figures, and func's range-B op
@@ -391,8 +393,10 @@ with its cause and fix in ``doc/failures.rst``.
      - The mismatch run on extracted blocks takes about four times as long (470 MOS in the drawn
        buffer against 60): CI past its 30-minute aim.
      - medium
-     - mc's largest step 50 ps (the same thresholds on three samples, hand-run).
-     - ``tools/bench_times.py`` after each CI run (README.md, CI time).
-     - open: ``make test`` took 1973 and 2245 s on two clean clones (README.md, CI time), past
-       the 30-minute aim.
-
+     - mc's largest step 50 ps (the same thresholds on three samples, hand-run); the pulse scaled
+       with alter, so each sample parses the deck once; operating-point guesses from
+       ``tools/mk_nodeset.py`` (32 Newton iterations for a sample's eight operating points at tt, against ~730 of gmin stepping for each).
+     - ``tools/bench_times.py`` after each CI run (README.md, CI time); the same thresholds on 16
+       runs before and after (doc/failures.rst); ``tests/nodeset_tests.py``, mc's test cases.
+     - answered: ``make test`` took 1450 s on a clean clone of 9b1b7f6 (1973 s before); mc's own
+       12-minute budget is still exceeded (817 s, R8).

@@ -333,8 +333,8 @@ the buffer): 44 to 48 s a sample, mc 1465 s of wall time in CI.
 
 Fix: mc.inc scales the sensor's pulse with alter (the deck and its
 mismatch draw parsed once) and mc.sp includes operating-point guesses
-(benches/lib/mc_nodeset.inc, from tools/mk_nodeset.py): 6 to 30
-iterations an operating point, ~22 s a sample; the same thr_pe, fires_1pe
+(benches/lib/mc_nodeset.inc, from tools/mk_nodeset.py): 32 iterations
+for a sample's eight operating points (hand-run, tt), ~22 s a sample; the same thr_pe, fires_1pe
 and fires_0p3pe on 16 runs (signoff sim, samples 1 and 2 at the four
 corners in both ranges, against the last whole run's logs).
 

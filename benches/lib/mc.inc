@@ -88,7 +88,7 @@ if $mc_go = 1
     echo "mc.inc: $mc_pwl has no non-zero value; no figures"
     set mc_go = 0
   end
-  if mc_pe0 <= 0
+  if mc_pe0 le 0
     echo "mc.inc: mc_pe0 is not positive; no figures"
     set mc_go = 0
   end

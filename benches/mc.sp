@@ -3,7 +3,7 @@
 * ==============================================================================
 * ---- figures -----------------------------------------------------------------
 * fires_1pe     fires at 1.0 PE
-* fires_0p3pe   stays quiet at 0.3 PE
+* fires_0p3pe   0 only when quiet at 0.3 PE: low rest, no zero crossing
 * thr_pe        threshold at code 21, five bisection steps
 * steps         run by lib/mc.inc; every transient 15 ns (R8)
 * seed          signoff's

@@ -17,9 +17,13 @@
 *                            [t0-5n, t0+10n] (checked)
 * fired      vd = v(outp)-v(outn); max over [t0-5n, t0]  < -50 mV
 *                                  max over [t0, t0+10n] > +50 mV
-*            (no return-to-low test here)
+*            (no return-to-low test here); every step, the bracket too
+* quiet      the 0.3 PE figure alone (H5): max over [t0-5n, t0] < -50 mV
+*            and max over [t0, t0+10n] < 0, i.e. a low rest and no zero
+*            crossing in the window; anything else counts as fired
 * prints     fires_1pe = 0|1    vfire1_mv = X   fire-window max at 1.0 PE
 *            fires_0p3pe = 0|1  vfire03_mv = X  the same at 0.3 PE
+*                               (1 unless quiet, 0 only when quiet)
 *            thr_pe = X         middle of the final bracket, only when
 *                               all steps measured
 *            mc.inc: ...        a plain line per step
@@ -191,9 +195,15 @@ while $mc_state < 9
     else
       set mc_f = 0
     end
+    * quiet: low rest, no zero crossing (a window max, always measured)
+    if (mc_m_rest < -0.05) & (mc_m_fire < 0)
+      set mc_q = 1
+    else
+      set mc_q = 0
+    end
     let mc_v = 1000 * mc_m_fire
     set mc_vf = "$&mc_v"
-    echo "mc.inc: step at pe $mc_pe fired $mc_f, fire-window max $mc_vf mV"
+    echo "mc.inc: step at pe $mc_pe fired $mc_f, quiet $mc_q, fire-window max $mc_vf mV"
   end
   * free the transient that was read (never the deck's own plots)
   if $mc_same = 1
@@ -212,7 +222,12 @@ while $mc_state < 9
     set mc_state = 2
   end
   if $mc_s = 2
-    echo "fires_0p3pe = $mc_f"
+    * the row's figure from the quiet test; the bracket from the firing one
+    if $mc_q = 1
+      echo "fires_0p3pe = 0"
+    else
+      echo "fires_0p3pe = 1"
+    end
     echo "vfire03_mv = $mc_vf"
     set mc_f03 = $mc_f
     if ($mc_f1 = 1) & ($mc_f03 = 0)

@@ -1,5 +1,5 @@
 * ==============================================================================
-* mc_badrest -- high at rest: pulse does not count as firing
+* mc_badrest -- high at rest: not fired at 1 PE, not quiet at 0.3
 * ==============================================================================
 * ---- stand-in ----------------------------------------------------------------
 * Behavioural stand-in for one mismatch sample (test deck only): the output
@@ -11,9 +11,10 @@
 * pe > thr.  Here thr = 0.62, vrest = 0.1 V.  The expected bisection is worked
 * out beside each figure.
 * ---- expected ----------------------------------------------------------------
-* vpk at 1 PE is +202 mV, but the rest window sees +100 mV: not fired at any pe
+* vpk at 1 PE is +202 mV, but the rest window sees +100 mV: not fired at any pe,
+* and a sample resting high is not quiet at 0.3 PE either (H5)
 * expect: fires_1pe   = 0
-* expect: fires_0p3pe = 0
+* expect: fires_0p3pe = 1
 * expect: vfire1_mv   = 202 +- 0.5
 * expect: vfire03_mv  = 100 +- 0.5
 * expect: absent thr_pe

@@ -12,8 +12,9 @@
 * out beside each figure.
 * ---- expected ----------------------------------------------------------------
 * expect: fires_1pe   = 1
-* expect: fires_0p3pe = 0
-* 0.3 PE reaches +42 mV: close below the +50 mV line, not fired
+* expect: fires_0p3pe = 1
+* 0.3 PE reaches +42 mV: below the +50 mV firing line, so the bracket is
+* [0.3, 1.0], but above zero: not quiet (H5)
 * expect: vfire1_mv   = 322       +- 0.5
 * expect: vfire03_mv  = 42        +- 0.5
 * steps 0.65 f, 0.475 f, 0.3875 f, 0.34375 f, 0.321875 f: bracket 0.3 to 0.321875

@@ -3,7 +3,9 @@
 * ==============================================================================
 * ---- figures -----------------------------------------------------------------
 * fired         lib/fired.inc on v(outp)-v(outn) (R1, R6)
-* ipe_ua        1-PE peak of the buffer's current out of isum
+* ipe_ua        1-PE spike of the buffer's current out of isum:
+*               its first local maximum after t0 (lib/ipe.inc, H6)
+* tpk_ns        the spike's time after t0
 * idac_ua       DAC current into isum at the deck's code, at rest
 * thr_pe        idac_ua / ipe_ua: the threshold in photoelectrons
 * thr21_pe      thr_pe, printed only at code 21

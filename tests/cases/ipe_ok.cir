@@ -7,6 +7,7 @@
 * (after the peak window [t0, t0+10n])
 * ---- expected ----------------------------------------------------------------
 * expect: ipe_ua = 20 +- 0.01
+* expect: tpk_ns = 2.0 +- 0.002
 * ---- netlist -----------------------------------------------------------------
 .param t0=20n
 .csparam t0={t0}

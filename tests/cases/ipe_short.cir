@@ -6,7 +6,7 @@
 * 0.5 uA dip at t0-8n (before the base window), 40 uA at t0+15n
 * (after the peak window [t0, t0+10n])
 * ---- expected ----------------------------------------------------------------
-* expect: absent ipe_ua
+* expect: absent ipe_ua tpk_ns
 * ---- netlist -----------------------------------------------------------------
 .param t0=20n
 .csparam t0={t0}

@@ -30,11 +30,16 @@ setup:
 	@echo "setup: ngspice, signoff, python3 and ihp-sg13g2 found"
 
 # ---- demo --------------------------------------------------------------------
-# main function and delay at tt, both ranges,
-# from the schematic
-demo: setup
-	signoff sim signoff/snitra.toml func --corner tt
-	signoff sim signoff/snitra.toml delay --corner tt
+# func and delay at tt, both ranges, extracted
+# buffer and discriminator; the 1-PE table from
+# that run; an unmet row still exits 0 (signoff
+# prints its verdict), a run or figure missing
+# fails (tools/demo_table.py)
+DEMO_OUT := build/demo
+demo: setup layout
+	rm -rf $(DEMO_OUT)
+	-signoff sim signoff/snitra.toml func delay --corner tt -j 2 --out $(DEMO_OUT)
+	python3 tools/demo_table.py $(DEMO_OUT)
 
 # ---- test --------------------------------------------------------------------
 # measurement tests, signoff run per configuration, open list
@@ -69,12 +74,12 @@ layout-png:
 
 # ---- designing ---------------------------------------------------------------
 # one bench, one corner: make sim BENCH=jitter CORNER=ss_hot
-sim: setup
+sim: setup layout
 	signoff sim signoff/snitra.toml $(BENCH) --corner $(CORNER)
 
 # long mismatch run, 300 samples at tt; runs/mc-long.txt keeps
 # its output, failures too
-mc-long: setup
+mc-long: setup layout
 	@mkdir -p runs
 	signoff sim signoff/snitra.toml mc --corner tt --samples 300 2>&1 | tee runs/mc-long.txt
 
@@ -112,7 +117,7 @@ crossings: setup layout
 
 # every bench but mc on the schematics, at each row's corners:
 # the schematic column of the README's table
-schematic-sweep: setup
+schematic-sweep: setup layout
 	signoff sim signoff/snitra.toml func jitter delay walk rin pm servo cmfb power tail \
 	  --schematic --samples 0 --out build/schematic
 

@@ -2,106 +2,268 @@
 * jitter -- 1-PE jitter and noise in PE, a .noise estimate
 * ==============================================================================
 * ---- figures -----------------------------------------------------------------
-* vnoise_uv     noise voltage at isum, 1 kHz to 2 GHz, code 5
-* vpe_mv        isum's peak per PE, 0.05 PE at code 5 (linear)
-* noise_pe      vnoise / vpe: integrated noise in PE (R5)
-* fwhm_ps       2.355 noise_pe over the 1-PE shape's slope at
-*               0.656 PE (the code-21 threshold), an ESTIMATE:
+* noise_code    resting code 0.1 to 0.2 PE short of the trip (R5, H4)
+* trip_gap_pe   its trip's distance: sink current at the trip / I_pe
+* dout_mv       v(x1.dout) at its operating point: must be low
+* vnoise_uv     noise voltage at isum, 1 kHz to 2 GHz, at noise_code
+* vpe_mv        isum's first peak per PE, 0.05 PE at noise_code
+* noise_pe      vnoise / vpe: integrated noise in PE
+* tx_ns         code 21, 1 PE: isum crosses the trip, after t0
+* vpeak_mv      code 21, 1 PE: the spike's first peak at isum
+* fwhm_ps       2.355 vnoise / |dv/dt| at that crossing, an ESTIMATE:
 *               ngspice's devices are silent in transient
-* noise_ratio   1 MHz density at code 5 over that at code-21 rest
-* ---- why code 5 --------------------------------------------------------------
-* the servo removes DC input currents, so the DAC alone sets the distance
-* to the trip: code 5 (0.156 PE) is ~0.1 PE above the comparator's ~1 uA
-* trip, on the resting branch; code 3 sat at the trip, metastable
+* noise_ratio   1 MHz density at noise_code over that at code-21 rest
+* no figure     a measure under it failed; a failed operating point
+*               prints an Error line (the run is void)
+* ---- the trip: a slow DC sweep, not dout's edge ------------------------------
+* Itr sinks a current out of isum, swept 0 to 20 uA in 0.1 uA steps
+* (0.005 PE) from rest; the trip is where dout passes vdd/2 on the
+* resting branch (jitter_trip.inc). This is the static threshold the
+* noise is compared against; dout's edge in the transient comes one
+* discriminator delay (~0.8 ns) later, past the spike's peak, so the
+* isum voltage there is not the trip. The servo does not see Itr: it
+* senses the buffer's current through XRS, ahead of isum
+* ---- the noise code ----------------------------------------------------------
+* gap(code) = Itrip(code) / I_pe: the sink current the signal must add
+* to trip at that code, over the 1-PE spike's peak of the buffer's
+* current (func's ipe_ua, first 4 ns). A first guess from code 21's
+* sweep (DAC LSB = idac21/21, trip offset idac21 - Itrip21) aims at
+* 0.15 PE; each try sweeps its own code, and one correction follows
+* ---- volts per PE ------------------------------------------------------------
+* isum's first fast peak (first 4 ns) of a 0.05 PE response at the
+* noise code, over 0.05: small-signal at the operating point of the
+* noise. The slope is the 1-PE code-21 waveform's own, in V/s
+* ---- cost --------------------------------------------------------------------
+* three or four ops, two or three 200-point DC sweeps, a 2-point and a
+* 253-point .noise, two 10 ns transients: 70 to 95 s a run extracted
+* (old deck 50 to 70 s)
 * ---- channel and sensor ------------------------------------------------------
-.param vdd=1.2 range_b=0 code=5 pe=1 t0=5n hv=54 ramp0=1 tramp=1n
+.param vdd=1.2 range_b=0 code=21 pe=1 t0=5n hv=54 ramp0=1 tramp=1n
 .include ../circuits/sn_channel.spice
+.include lib/channel_m.inc
 .include sensor.inc
 .include lib/channel.inc
-X1      in outp outn iref range_b code0 code1 code2 code3 code4 code5 vdd 0 sn_channel
+X1      in outp outn iref range_b code0 code1 code2 code3 code4 code5 vdd 0 sn_channel_m
 .include lib/setup.inc
 Xsens   in hvn sn_sensor
 Iac     0 in dc 0 ac 1                                       $ noise input reference
+Itr     x1.isum ntr dc 0                                     $ trip sweep sink, 0 elsewhere
+Vtr     ntr 0 0                                              $ its ammeter
 .include lib/sensor_check.inc
 .control
-* ---- code 5: the noise point --------------------------------------------------
-unlet jt_vn jt_d5 jt_d21 jt_tx jt_va jt_vb jt_base jt_lo jt_hi
-alterparam code=5
+* ---- code 21 at rest ---------------------------------------------------------
+set jt_go = 1
+alterparam code=21
 alterparam pe=1
 reset
+set jt_prev = "$curplot"
 op
-noise v(x1.isum) iac dec 40 1k 2g
-let jt_vn = onoise_total
-set jt_vns = "$&jt_vn"
-* spectrum plot: point 120 of dec 40 from 1 kHz is 1 MHz
-setplot previous
-let jt_f5 = frequency[120]
-set jt_f5s = "$&jt_f5"
-let jt_d5 = onoise_spectrum[120]
-set jt_d5s = "$&jt_d5"
-* ---- code 21 at rest -----------------------------------------------------------
-alterparam code=21
-reset
-op
-noise v(x1.isum) iac dec 40 1k 2g
-setplot previous
-let jt_d21 = onoise_spectrum[120]
-set jt_d21s = "$&jt_d21"
-* ---- code 5, 0.05 PE: volts per photoelectron at the noise point -------------
-alterparam code=5
-alterparam pe=0.05
-reset
-tran 2p 12n
-meas tran jt_base avg v(x1.isum) from=3n to=5n
-meas tran jt_lo min v(x1.isum) from=5n to=8n
-meas tran jt_hi max v(x1.isum) from=5n to=8n
-* ---- figures, each only when its measures exist -----------------------------
-set jt_h1 = "$?&jt_base"
-set jt_h2 = "$?&jt_lo"
-set jt_h3 = "$?&jt_hi"
-if ($jt_h1 = 1) & ($jt_h2 = 1) & ($jt_h3 = 1)
-  let jt_dev = max(abs(jt_lo - jt_base), abs(jt_hi - jt_base))
-  let jt_vpe = jt_dev/0.05
-  let jt_npe = $jt_vns/jt_vpe
-  let jt_vn_uv = $jt_vns*1e6
-  let jt_vpe_mv = jt_vpe*1e3
-  echo "vnoise_uv = $&jt_vn_uv"
-  echo "vpe_mv = $&jt_vpe_mv"
-  echo "noise_pe = $&jt_npe"
-  * slope of the 1-PE shape where it crosses the code-21 threshold; shape
-  * in PE: deviation over the peak of the first 3 ns (the fast spike:
-  * range B's slow tail, 14 ns, would read higher at isum)
-  let jt_sg = 1
-  if (jt_lo + jt_hi - 2*jt_base) < 0
-    let jt_sg = -1
-  end
-  let jt_shape = (v(x1.isum) - jt_base)/(jt_dev*jt_sg)
-  meas tran jt_tx when jt_shape=0.65625 td=5n rise=1
-  set jt_h4 = "$?&jt_tx"
-  if $jt_h4 = 1
-    let jt_ta = jt_tx - 5p
-    let jt_tb = jt_tx + 5p
-    meas tran jt_va find jt_shape at=jt_ta
-    meas tran jt_vb find jt_shape at=jt_tb
-  end
-  set jt_h5 = "$?&jt_va"
-  set jt_h6 = "$?&jt_vb"
-  if ($jt_h5 = 1) & ($jt_h6 = 1)
-    let jt_slope = (jt_vb - jt_va)/10p
-    let jt_fwhm_ps = 2.355*jt_npe/abs(jt_slope)*1e12
-    echo "fwhm_ps = $&jt_fwhm_ps"
-  else
-    echo "jitter: the 1-PE shape did not cross 0.656 PE; no fwhm_ps"
-  end
-else
-  echo "jitter: a 0.05 PE measure failed; no noise_pe or fwhm_ps"
+strcmp jt_same $curplot $jt_prev
+if $jt_same = 1
+  echo "Error: jitter: code 21's operating point failed"
+  set jt_go = 0
 end
-* density ratio, only at 1 MHz
-let jt_ferr = abs($jt_f5s/1e6 - 1)
-if jt_ferr < 0.01
-  let jt_ratio = $jt_d5s/$jt_d21s
-  echo "noise_ratio = $&jt_ratio"
-else
-  echo "jitter: spectrum point 120 is not 1 MHz; no noise_ratio"
+if $jt_go = 1
+  let jt_x = v(x1.dout)
+  if jt_x > vddc/10
+    echo "jitter: code 21 rests fired; no figures"
+    set jt_go = 0
+  end
+  let jt_x = i(v.x1.vdm)
+  set jt_idac21s = "$&jt_x"
+end
+* ---- code 21: 1 MHz density at rest ------------------------------------------
+* noise and tran before the sweep: an op after a sweep that ended
+* fired did not converge (doc/failures.rst)
+if $jt_go = 1
+  noise v(x1.isum) iac lin 2 1meg 2meg
+  * two points: one makes scalars and no integrated plot
+  set jt_h1 = "$?&onoise_spectrum"
+  if $jt_h1 = 0
+    setplot previous
+  end
+  let jt_x = frequency[0]
+  let jt_ferr = abs(jt_x/1e6 - 1)
+  let jt_x = onoise_spectrum[0]
+  set jt_d21s = "$&jt_x"
+  if jt_ferr > 0.01
+    echo "jitter: the code-21 density is not at 1 MHz; no noise_ratio"
+    set jt_d21s = "0"
+  end
+* ---- code 21, 1 PE: I_pe, then the trip ---------------------------------------
+  tran 2p 10n
+  unlet jt_m_ib jt_m_ip
+  let jt_ta = t0 - 2e-9
+  let jt_tb = t0 + 4e-9
+  meas tran jt_m_ib avg i(v.x1.vam) from=jt_ta to=t0
+  meas tran jt_m_ip max i(v.x1.vam) from=t0 to=jt_tb
+  set jt_h1 = "$?&jt_m_ib"
+  set jt_h2 = "$?&jt_m_ip"
+  if ($jt_h1 = 1) & ($jt_h2 = 1)
+    let jt_ipe = jt_m_ip - jt_m_ib
+    set jt_ipes = "$&jt_ipe"
+  else
+    echo "jitter: the buffer's 1-PE peak was not measured; no noise code"
+    set jt_go = 0
+  end
+  set jt_tran21 = "$curplot"
+  dc Itr 0 20u 0.1u
+end
+.endc
+.include lib/jitter_trip.inc
+.control
+if $jt_go = 1
+  if jt_trip_ok = 1
+    set jt_vtrip21s = "$&jt_vtrip"
+    set jt_itrip21s = "$&jt_itrip"
+  else
+    echo "jitter: no trip at code 21; no figures"
+    set jt_go = 0
+  end
+end
+* ---- code 21, 1 PE: crossing and slope ---------------------------------------
+if $jt_go = 1
+  setplot $jt_tran21
+  let jt_vtrip = $jt_vtrip21s
+end
+.endc
+.include lib/jitter_peak.inc
+.include lib/jitter_cross.inc
+.control
+if $jt_go = 1
+  if jt_cross_ok = 1
+    set jt_slopes = "$&jt_slope"
+  else
+    set jt_slopes = "0"
+  end
+end
+* ---- first guess of the noise code -------------------------------------------
+if $jt_go = 1
+  let jt_ipe = $jt_ipes
+  let jt_lsb = $jt_idac21s/21
+  let jt_ioff = $jt_idac21s - $jt_itrip21s
+  if (jt_ipe <= 0) | (jt_lsb <= 0)
+    echo "jitter: I_pe or the DAC's LSB is not positive; no noise code"
+    set jt_go = 0
+  end
+end
+if $jt_go = 1
+  let jt_code = floor((0.15*jt_ipe + jt_ioff)/jt_lsb + 0.5)
+  let jt_code = max(1, min(20, jt_code))
+  set jt_codes = "$&jt_code"
+  set jt_lsbs = "$&jt_lsb"
+  set jt_try = 1
+  set jt_ok = 0
+end
+.endc
+* ---- noise code: first try ---------------------------------------------------
+.include lib/jitter_try.inc
+* ---- noise code: one correction ----------------------------------------------
+.control
+if ($jt_go = 1) & ($jt_ok = 0)
+  let jt_code = $jt_codes
+  let jt_gap = $jt_gaps
+  let jt_step = floor((0.15 - jt_gap)*$jt_ipes/$jt_lsbs + 0.5)
+  if jt_step = 0
+    let jt_step = 1
+    if jt_gap > 0.15
+      let jt_step = -1
+    end
+  end
+  let jt_code = max(1, min(20, jt_code + jt_step))
+  set jt_codes = "$&jt_code"
+  set jt_try = 2
+end
+.endc
+.include lib/jitter_try.inc
+.control
+if ($jt_go = 1) & ($jt_ok = 0)
+  echo "jitter: no resting code with its trip 0.1 to 0.2 PE away; no noise figures"
+  set jt_go = 0
+end
+* ---- noise at the noise code -------------------------------------------------
+* dec 40 for the integral; the fourth argument leaves each device's
+* integrated share in the noise2 plot (onoise_total_DEVICE)
+if $jt_go = 1
+  reset
+  set jt_prev = "$curplot"
+  op
+  strcmp jt_same $curplot $jt_prev
+  if $jt_same = 1
+    echo "Error: jitter: the operating point at code $jt_codes failed"
+    set jt_go = 0
+  end
+end
+if $jt_go = 1
+  let jt_x = v(x1.dout)
+  set jt_douts = "$&jt_x"
+  if jt_x > vddc/10
+    echo "jitter: code $jt_codes rests fired after its reset; no noise figures"
+    set jt_go = 0
+  end
+end
+if $jt_go = 1
+  set jt_prev = "$curplot"
+  noise v(x1.isum) iac dec 40 1k 2g 1
+  strcmp jt_same $curplot $jt_prev
+  if $jt_same = 1
+    echo "Error: jitter: the noise analysis at code $jt_codes made no plot"
+    set jt_go = 0
+  end
+end
+if $jt_go = 1
+  let jt_x = onoise_total
+  set jt_vns = "$&jt_x"
+  setplot previous
+  * point 120 of dec 40 from 1 kHz is 1 MHz
+  let jt_x = frequency[120]
+  let jt_ferr = abs(jt_x/1e6 - 1)
+  let jt_x = onoise_spectrum[120]
+  set jt_dns = "$&jt_x"
+  if jt_ferr > 0.01
+    echo "jitter: spectrum point 120 is not 1 MHz; no noise_ratio"
+    set jt_dns = "0"
+  end
+* ---- noise code, 0.05 PE: volts per PE ---------------------------------------
+  alterparam pe=0.05
+  reset
+  tran 2p 10n
+end
+.endc
+.include lib/jitter_peak.inc
+.control
+* ---- figures, each only when its measures exist -----------------------------
+if $jt_go = 1
+  if jt_pk_ok = 1
+    let jt_vn = $jt_vns
+    let jt_vpe = abs(jt_pk_dev)/0.05
+    let noise_pe = jt_vn/jt_vpe
+    let vnoise_uv = jt_vn*1e6
+    let vpe_mv = jt_vpe*1e3
+    let noise_code = $jt_codes
+    let trip_gap_pe = $jt_gaps
+    let dout_mv = $jt_douts*1e3
+    echo "noise_code = $&noise_code"
+    echo "trip_gap_pe = $&trip_gap_pe"
+    echo "dout_mv = $&dout_mv"
+    echo "vnoise_uv = $&vnoise_uv"
+    echo "vpe_mv = $&vpe_mv"
+    echo "noise_pe = $&noise_pe"
+    let jt_slope = $jt_slopes
+    if jt_slope > 0
+      let fwhm_ps = 2.355*jt_vn/jt_slope*1e12
+      echo "fwhm_ps = $&fwhm_ps"
+    else
+      echo "jitter: no crossing of the trip by the 1-PE spike; no fwhm_ps"
+    end
+    let jt_d21 = $jt_d21s
+    let jt_dn = $jt_dns
+    if (jt_d21 > 0) & (jt_dn > 0)
+      let noise_ratio = jt_dn/jt_d21
+      echo "noise_ratio = $&noise_ratio"
+    end
+  else
+    echo "jitter: the 0.05 PE peak was not measured; no noise_pe or fwhm_ps"
+  end
 end
 .endc

@@ -370,3 +370,44 @@ Tried, each on hand-run delay decks at tt (A), ss_cold (A, B) and ss_hot
    are the next layout step.
 
 Fix: open (signoff/pending: delay, walk, jitter).
+
+Jitter bench: noise on the fired branch, slope at a fixed fraction (H4)
+-----------------------------------------------------------------------
+Cause: code 5 lies under the discriminator's static trip offset (~6 uA,
+~0.37 PE), so the channel rests fired there and .noise linearised the
+fired branch; the slope was taken at 0.656 of a 0.05 PE response's first
+peak, not where the code-21 1-PE waveform crosses the channel's trip.
+
+Fix: the deck finds the trip by a slow DC sweep of a bench sink at isum
+(0 to 20 uA, 0.1 uA steps: isum's voltage where dout passes vdd/2 on the
+resting branch), picks the resting code whose trip is 0.1 to 0.2 PE away
+(Itrip / I_pe, one correction allowed), checks dout low at its operating
+point, and takes the slope of the code-21 1-PE waveform where it crosses
+the trip (lib/jitter_trip.inc, jitter_peak.inc, jitter_cross.inc,
+jitter_try.inc, with tests). An op after a sweep that ended fired did not
+converge ('Too many iterations'): each sweep is now the last analysis
+before a reset. Old and new figures, extracted buffer and discriminator,
+signoff sim, 2026-12-23 (build/h4/old, build/h4/new):
+
+=========  =====  ==============  ===============  ===============  =====
+corner     range  old fwhm_ps     new fwhm_ps      old / new        new
+                  (noise_pe)      (noise_pe)       noise code       gap PE
+=========  =====  ==============  ===============  ===============  =====
+tt         A      104.6 (0.0414)   85.4 (0.0410)   5 / 13           0.155
+tt         B      249.7 (0.1091)  223.4 (0.1070)   5 / 13           0.154
+ss_hot     A      133.0 (0.0447)  113.5 (0.0443)   5 / 12           0.133
+ss_hot     B      313.7 (0.1154)  292.7 (0.1136)   5 / 12           0.135
+ss_cold    A      104.8 (0.0401)   95.3 (0.0398)   5 / 12           0.158
+ss_cold    B      257.1 (0.1039)  251.5 (0.1024)   5 / 12           0.157
+ff_cold    A       87.5 (0.0389)   71.1 (0.0385)   5 / 13           0.135
+ff_cold    B      213.7 (0.1042)  189.3 (0.1020)   5 / 13           0.140
+=========  =====  ==============  ===============  ===============  =====
+
+noise_pe moved by at most 2%; fwhm_ps fell 2 to 19%, because the
+code-21 1-PE waveform is steeper at the trip (crossing 0.97 to 1.31 ns
+after t0) than the 0.05 PE shape at 0.656 of its peak. The new noise
+point rests low (dout under 0.3 uV at every corner; the old code 5 rested
+at the supply, 1.14 to 1.26 V, by its op in a scratch copy); the 1 MHz density
+ratio fell from 1.10 to 1.32 (old) to 1.04 to 1.08 (new). Jitter now
+meets 300 ps at ss_hot in range B (292.7 ps, 2.4% margin); noise_pe in
+range B stays open.

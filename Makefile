@@ -15,7 +15,7 @@ CROSS_OUT     := build/signoff/crossings
 export PDK := ihp-sg13g2
 KLAYOUT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup demo test unit signoff pending layout layout-png sim mc-long nodeset crossings schematic-sweep bench-times clean
+.PHONY: all setup demo test unit signoff pending layout layout-png sim mc-long nodeset crossings schematic-sweep bench-times model-params clean
 
 all: test
 
@@ -26,8 +26,9 @@ setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not installed"; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: the sign-off command signoff is not installed"; exit 1; }
 	@command -v python3 >/dev/null || { echo "setup: python3 is not installed"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "setup: Icarus Verilog (iverilog) is not installed"; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "setup: no ihp-sg13g2 kit under PDK_ROOT=$$PDK_ROOT"; exit 1; }
-	@echo "setup: ngspice, signoff, python3 and ihp-sg13g2 found"
+	@echo "setup: ngspice, signoff, python3, iverilog and ihp-sg13g2 found"
 
 # ---- demo --------------------------------------------------------------------
 # func and delay at tt, both ranges, extracted
@@ -51,6 +52,8 @@ unit:
 	python3 tests/run_tests.py
 	python3 tests/table_tests.py
 	python3 tests/nodeset_tests.py
+	python3 tests/demo_tests.py
+	python3 tests/model_tests.py
 	python3 tools/mk_tail_noise.py --check
 
 # signoff run, each configuration; CI draws the GDS first
@@ -120,6 +123,15 @@ crossings: setup layout
 schematic-sweep: setup layout
 	signoff sim signoff/snitra.toml func jitter delay walk rin pm servo cmfb power tail \
 	  --schematic --samples 0 --out build/schematic
+
+# the model's default parameters (model/sn_channel_params.svh): the
+# model bench at tt, range A's run, extracted blocks; rerun after a
+# circuit or layout change
+MODEL_OUT := build/model-params
+model-params: setup layout
+	rm -rf $(MODEL_OUT)
+	signoff sim signoff/snitra.toml model --corner tt --at range_b=0 -j 1 --out $(MODEL_OUT)
+	cp $(MODEL_OUT)/spec/model/tt_range_b_0/sn_channel_params.svh model/sn_channel_params.svh
 
 # wall and summed time per bench, last whole run
 bench-times:

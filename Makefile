@@ -131,7 +131,7 @@ MODEL_OUT := build/model-params
 model-params: setup layout
 	rm -rf $(MODEL_OUT)
 	signoff sim signoff/snitra.toml model --corner tt --at range_b=0 -j 1 --out $(MODEL_OUT)
-	cp $(MODEL_OUT)/spec/model/tt_range_b_0/sn_channel_params.svh model/sn_channel_params.svh
+	cp $(MODEL_OUT)/spec/model/tt_range_b_0*/sn_channel_params.svh model/sn_channel_params.svh
 
 # wall and summed time per bench, last whole run
 bench-times:

@@ -7,13 +7,14 @@ Design-review findings
 ========================
 
 This table holds every finding of Snitra's design reviews: R1 to R9 on the first plan, P1 to P4 from
-the second review of the plan, F1 to F8 on the first cut and G1 to G5 on the revised plan. Each row gives
+the second review of the plan, F1 to F8 on the first cut, G1 to G5 on the revised plan, C1 to C7 from
+closing the corners and drawing, H1 to H7 on the drawn core, J1 to J5 from the third review of the plan
+and K1 beyond the specification. Each row gives
 the failing case, a severity, what the plan or the circuit does about it, and the bench or row that
 covers it. The cases and fixes come from the design review and the architecture. The status comes from
 the whole ``signoff run signoff/snitra.toml`` named in ``README.md`` (the buffer and the
 discriminator extracted from their layouts, the other blocks schematics) and from
 ``signoff/pending``. Rows are named as in ``signoff/snitra.limits.toml`` and ``signoff/snitra.toml``.
-This file replaces ``docs/review.md``.
 
 R1 to R9: review of the first plan
 ==================================
@@ -400,3 +401,163 @@ with its cause and fix in ``doc/failures.rst``.
        runs before and after (doc/failures.rst); ``tests/nodeset_tests.py``, mc's test cases.
      - answered: ``make test`` took 1450 s on a clean clone of 9b1b7f6 (1973 s before); mc's own
        12-minute budget is still exceeded (817 s, R8).
+
+H1 to H7: review of the drawn core
+==================================
+
+Held on the channel with the buffer and the discriminator extracted. H4, H5 and H6 are bench
+repairs answered here; H1 to H3 and H7 ask for circuit and layout work on the discriminator and
+the buffer that follows, and stay open until it lands (signoff/pending names the rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 24 8
+
+   * - id
+     - finding
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - H1
+     - The discriminator takes 1.9 of the 3.35 ns delay at ss_hot (range A, extracted) and most of
+       the walk: n3 is a high-impedance node that must swing ~0.3 V on a few uA of overdrive.
+     - high
+     - The stage budget is now printed on every delay run: ``t_thr_ns`` (the buffer's current
+       crossing the DAC's) and ``t_dout_ns`` (``dout``'s half swing) beside ``delay_ns``; the model
+       bench fits the discriminator's law (``qd_fc``, ``td0_ns``, ``kd_nsua``). The rebuild of the
+       discriminator for speed at small overdrive is later work on sn_disc.
+     - ``delay`` (``t_thr_ns``, ``t_dout_ns``), ``walk``; ``model`` at every corner.
+     - open (signoff/pending ``delay``, ``walk``): see the run named in README.md.
+   * - H2
+     - The code-21 threshold is held by the discriminator's lag: its static trip sits ~6 uA under
+       the DAC, codes 5 and 8 rest fired, and the threshold moves with the pulse's shape and corner.
+     - high
+     - The model bench prints the trip under the DAC (``ioff_ua``, 6.0 to 6.5 uA at the four
+       corners) and the model carries it. The DAC at I_pe/32, a trip at zero net current and the
+       threshold-transfer bench ``thr`` are later work on sn_disc and sn_dac.
+     - ``model`` (``ioff_ua``, ``trip_ua``); ``func`` ``thr21_pe`` at every corner.
+     - open (signoff/pending ``spread``, ``fire_1pe``; ``thr`` not built).
+   * - H3
+     - Range B's noise at ``isum`` comes largely from the amplifier's PMOS load, the subtraction
+       source and the cascode bias (36% of the power besides M2 and the sensor).
+     - high
+     - Later work on sn_buffer: the per-device noise table at ss_hot in range B in the buffer's
+       header, those sources brought down.
+     - ``jitter`` ``noise_pe`` and ``fwhm_ps`` in range B at every corner.
+     - open (signoff/pending ``noise_pe``).
+   * - H4
+     - The jitter deck took its noise at code 5, which rests fired, and its slope at a fixed 0.656
+       of a 0.05 PE response, not where the code-21 1-PE waveform crosses the channel's trip.
+     - medium
+     - The deck finds the static trip by a DC sweep of a bench sink at ``isum``, takes its noise at
+       the resting code whose trip is 0.1 to 0.2 PE away with ``dout`` checked low there (no figure
+       otherwise), and the slope of the code-21 1-PE waveform where it crosses the trip; it prints
+       ``tx_ns``, ``vpeak_mv``, ``noise_code``, ``trip_gap_pe`` and ``dout_mv`` beside ``fwhm_ps``.
+       Old and new figures at every corner are in doc/failures.rst.
+     - ``jitter`` at every corner, both ranges; test cases ``jitter_trip_*``, ``jitter_cross_*``.
+     - answered: the noise point rests low at every corner (codes 12 and 13, gap 0.13 to 0.16 PE).
+   * - H5
+     - mc's 0.3 PE step used the firing test, so a sample that rests high or crosses zero under
+       +50 mV counted as quiet; the case mc_badrest expected exactly that.
+     - medium
+     - Quiet means a rest below -50 mV and no zero crossing in the window (window maximum under 0);
+       anything else prints ``fires_0p3pe = 1``. mc_badrest expects 1; mc_cross30 (a pulse peaking
+       near +30 mV) is added and reads 1.
+     - ``mc`` row ``quiet_0p3pe`` at every corner, both ranges; mc's test cases.
+     - answered in the bench; the row's figures are those of the run named in README.md.
+   * - H6
+     - ipe.inc took the buffer current's maximum over 10 ns: in range B the ~14 ns tail could be
+       read as the spike.
+     - low
+     - I_pe is the first local maximum after t0 (at least a quarter of the window's excursion, ended
+       by a 2% fall), printed with its time ``tpk_ns``; README.md says which part of the pulse it is.
+     - ``func`` ``ipe_ua`` and ``tpk_ns``; test cases ``ipe_tail_high``, ``ipe_tail_low``,
+       ``ipe_ripple``.
+     - answered: range B's I_pe is the spike (16.0 uA at 1.53 ns at tt, extracted); the tail stands
+       lower (~13.7 uA at 3.3 ns), so the earlier figure was the spike too.
+   * - H7
+     - The drawn buffer's signal nets run the height of a 263 x 482 um cell: ``bo`` and ``isum``
+       carry 96 and 90 fF of wiring, ``d``, ``go`` and ``goB`` 42, 22 and 32 fF.
+     - high
+     - Later work on layout/sn_buffer.py: the signal path packed beside ``isum``, the layout step
+       printing each signal net's extracted capacitance against the plan's 15 and 50 fF.
+     - ``make layout`` (to come); ``delay``, ``walk``, ``jitter`` extracted.
+     - open (signoff/pending ``delay``, ``walk``).
+
+J1 to J5: third review of the plan
+==================================
+
+Answered in the plan (architecture.md); the circuits that meet them are the later work on the
+discriminator, the DAC and the buffer. Each stays open until its bench shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 24 8
+
+   * - id
+     - finding
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - J1
+     - 1 PE misses at ss_cold on a +2 sigma sample: the margin was checked at ss_hot with too small a
+       z (30 samples need 2.93 sigma for 95% that all fire).
+     - high
+     - The margin line at ss_cold with z = 2.93 and the whole spread; spread <= 0.05 PE, a trip
+       charge <= 0.5 fC at ss_cold, I_pe within 10% of tt (later work on sn_disc and sn_buffer).
+     - ``mc`` ``fire_1pe`` at ss_cold, both ranges.
+     - open (signoff/pending ``fire_1pe``, ``spread``).
+   * - J2
+     - Nothing makes the DAC's LSB follow I_pe: DAC over I_pe moved +12.6% at ss_cold.
+     - medium
+     - The corner error kept within 10% and counted in J1's margin; code/32 rows at tt
+       (threshold-transfer bench, later work).
+     - ``func`` ``thr21_pe`` at every corner; ``model`` ``dac_lsb_ua`` and ``ipe_a_ua``/``ipe_b_ua``.
+     - open: DAC at code 21 over I_pe is printed at every corner (run named in README.md).
+   * - J3
+     - The output mirror's gain mismatch sits outside the servo's loop and outside the spread
+       budget (hand estimate 0.054 PE in A).
+     - high
+     - A mirror-gain term <= 0.02 PE; a per-device split on 30 seeds naming it (later work on
+       sn_buffer).
+     - ``mc`` ``spread``; the per-device split (to come).
+     - open (signoff/pending ``spread``).
+   * - J4
+     - A fast discriminator chatters on range B's noisy tail with 0.05 PE of hysteresis.
+     - medium
+     - The tail bench on several seeds in range B at ss_hot, each giving one pulse; a re-arm hold-off
+       or a band that keeps the noise out (later work on sn_disc).
+     - ``tail`` ``pulses`` (one seed today).
+     - open: the tail bench still runs one seed.
+   * - J5
+     - Range B's noise floor (the sensor and M2) sits at 0.072 to 0.078 PE against the project's
+       0.07 PE row.
+     - medium
+     - Range B's noise budgeted from the per-device table; the discriminator's and M2's currents
+       traded within 5.6 mW at tt (later work on sn_buffer).
+     - ``jitter`` ``noise_pe`` and ``fwhm_ps`` in range B.
+     - open (signoff/pending ``noise_pe``).
+
+K1: beyond the specification
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 24 8
+
+   * - id
+     - finding
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+     - status
+   * - K1
+     - After a 511 keV-like event (3000 PE) the channel is blind for ~2.2 us and ``in`` rises to
+       2.1 V.
+     - medium
+     - An input clamp, the servo held while fired, and a large-event bench; recorded for the work
+       that follows the specification, not a row yet.
+     - none yet (no bench).
+     - not started: after the specification is built.

@@ -411,3 +411,54 @@ at the supply, 1.14 to 1.26 V, by its op in a scratch copy); the 1 MHz density
 ratio fell from 1.10 to 1.32 (old) to 1.04 to 1.08 (new). Jitter now
 meets 300 ps at ss_hot in range B (292.7 ps, 2.4% margin); noise_pe in
 range B stays open.
+
+Model: the block partition and the discriminator's delay law
+------------------------------------------------------------
+The model bench (benches/model.py) fits model/sn_channel.sv from block runs
+and compares it with the transistor channel at 1 and 4 PE, code 21 (row
+model_delay, 150 ps). Runs: signoff sim of the bench at the four corners,
+buffer and discriminator extracted, 2026-12-23 (build/model_corners,
+build/model_a2, build/model_a3); delay_err_ps by attempt:
+
+=========  =====  =========  =========  =========
+corner     range  attempt 1  attempt 2  attempt 3
+=========  =====  =========  =========  =========
+tt         A        93.0        --        55.8
+tt         B         --         --        33.1
+ss_hot     A        99.6       111.9      66.8
+ss_hot     B       135.1       103.1      58.8
+ss_cold    A       174.1       137.1      64.9
+ss_cold    B       201.9       112.4      58.0
+ff_cold    A        90.1        --        44.6
+ff_cold    B        84.8        --        33.6
+=========  =====  =========  =========  =========
+
+(-- : not run in that attempt; attempt 2 ran ss_hot and ss_cold only; attempt
+1's tt point is a hand run of the same script on signoff's header and
+netlist. The bench then took the static trip and release from DC sweeps in
+place of a slow triangle, and 7 ns records above 1 PE: 173 -> 111 s a run,
+delay_err_ps 64.9 -> 66.4 at ss_cold, A, hand-run.)
+
+1. The buffer's 1-PE current out of isum with isum held at its rest level,
+   an ideal source of it beside the buffer's 318 to 343 fF (ac at 300 MHz)
+   into the DAC, discriminator and driver, and a charge law fitted on five
+   pulses (0.9 to 4 PE): dout when the overdrive above the static trip has
+   carried Q_d, plus a fixed T_d0. Cause of the miss at ss_cold (202 ps):
+   the table's baseline was subtracted, and with it the buffer's rest
+   current at isum (the servo's residual, -0.55 uA at ss_cold, +0.30 uA at
+   tt): the back end's threshold sat 0.55 uA low, 124 ps early at 1 PE
+   against the channel, whose isum moved within 0.2 mV of the back end's.
+2. The rest current kept (I_rest per range, in the back end and the model).
+   The back end then reproduces the channel at 1 PE to 1 ps (ss_cold, A),
+   but the charge law's residual grew to 75 ps: the discriminator speeds up
+   with overdrive more than charge alone allows. A leak on the integrator
+   (0.5 to 4 ns) made it worse (117 to 245 ps, offline refit).
+3. The decision's own delay falls with overdrive: dout = t_q + T_d0 +
+   K_d / i_od(t_q), i_od the overdrive when Q_d is reached (~3 fC); the
+   law's residual is 0.6 to 4.3 ps at every corner. Met.
+
+What is left is the block partition: at 4 PE the buffer is faster than four
+times its 1-PE pulse (the mirror's current rises with the signal), and the
+model reads 30 to 67 ps late; in range B at 1 PE it reads ~58 ps early at
+the slow corners. Not mended: a second buffer table at 4 PE would cost two
+more buffer runs in each of the eight runs.

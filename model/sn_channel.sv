@@ -18,8 +18,9 @@
 // driver        outp      = dout after T_drv (rise) or T_drvf (fall)
 // ---- parameters --------------------------------------------------------------
 // fitted by benches/model.py from block runs at one corner; the file
-// named by SN_PARAMS (default: model/sn_channel_params.svh, tt) holds
-// them and the two shape tables
+// named by SN_PARAMS holds them and the two shape tables; the default,
+// sn_channel_params.svh (tt, make model-params), needs -I model:
+//   iverilog -g2012 -I model model/sn_channel.sv YOUR_BENCH.sv
 `timescale 1ps/1fs
 `ifndef SN_PARAMS
 `define SN_PARAMS "sn_channel_params.svh"

@@ -210,6 +210,12 @@ def header_range_lines():
         h.write_text(".param vdd=1.2\n.param range_b=1\n")
         assert mb.header_range(h) == 1
         assert mb.header_for_range(h, Path(d), 0).read_text().count(".param range_b=0") == 1
+        h.write_text(".param vdd=1.2\n.param range_b=0.0\n")
+        assert mb.header_range(h) == 0
+        h.write_text(".param vdd=1.2\n.param range_b=2\n")
+        assert fails(mb.header_range, h)
+        h.write_text(".param vdd=1.2\n.param range_b=x\n")
+        assert fails(mb.header_range, h)
         h.write_text(".param vdd=1.2\n")
         assert fails(mb.header_range, h)
         assert fails(mb.header_for_range, h, Path(d), 0)

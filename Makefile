@@ -121,7 +121,7 @@ crossings: setup layout
 # every bench but mc on the schematics, at each row's corners:
 # the schematic column of the README's table
 schematic-sweep: setup layout
-	signoff sim signoff/snitra.toml func jitter delay walk rin pm servo cmfb power tail \
+	signoff sim signoff/snitra.toml func jitter delay walk rin pm servo cmfb power tail model \
 	  --schematic --samples 0 --out build/schematic
 
 # the model's default parameters (model/sn_channel_params.svh): the

@@ -40,13 +40,16 @@ ROWS = [  # name, limit, worst is the largest (True) or the smallest
     ("servo_settle", "<= 50 us", True),
     ("hysteresis", "<= 0.05 PE", True),
     ("tail_one_pulse", "= 1", True),
+    ("model_delay", "<= 150 ps", True),
 ]
 # ---- figures printed beside the rows (not rows) ------------------------------
 EXTRA = [  # label, bench, figure, note
-    ("I_pe at isum (uA)", "func", "ipe_ua", "the buffer's 1-PE peak"),
+    ("I_pe at isum (uA)", "func", "ipe_ua", "the buffer's 1-PE spike (first peak)"),
+    ("I_pe spike time (ns)", "func", "tpk_ns", "after charge arrival"),
     ("DAC at code 21 over I_pe", "func", "thr21_pe", "the DAC's figure; the channel's threshold is mc's"),
     ("driver current (mA)", "func", "iout_ma", "1.0 within 10%"),
     ("hysteresis trip (uA)", "tail", "ion_ua", "tail bench, DC trip at isum"),
+    ("trip under the DAC (uA)", "model", "ioff_ua", "model bench, static (DC sweeps)"),
 ]
 # rows whose values.csv entry is absent when one run gave no value
 FALLBACK = {"delay": ("delay", "delay_ns"), "walk": ("walk", "walk_ns"),
@@ -105,6 +108,15 @@ def read_log(path):
     return out
 
 
+def log_of(folder):
+    """A run's log: run.log for a deck, command.log for a command bench."""
+    for name in ("run.log", "command.log"):
+        path = os.path.join(folder, name)
+        if os.path.isfile(path):
+            return path
+    return None
+
+
 def from_logs(build, bench, fig):
     """[(where, value)] from the run logs of one bench, 'corner range_b=R'."""
     base = os.path.join(build, "spec", bench)
@@ -113,8 +125,8 @@ def from_logs(build, bench, fig):
     pts = []
     for c in ("tt", "ss_hot", "ss_cold", "ff_cold"):
         for r in (0, 1):
-            log = os.path.join(base, f"{c}_range_b_{r}", "run.log")
-            if os.path.isfile(log):
+            log = log_of(os.path.join(base, f"{c}_range_b_{r}"))
+            if log:
                 pts.append((f"{c} range_b={r}", read_log(log).get(fig)))
     return pts
 
@@ -199,8 +211,8 @@ def main():
         cell = {}
         for c in ("tt", "ss_hot", "ss_cold", "ff_cold"):
             for r in (0, 1):
-                log = os.path.join(base, f"{c}_range_b_{r}", "run.log")
-                cell[(c, r)] = read_log(log).get(fig) if os.path.isfile(log) else None
+                log = log_of(os.path.join(base, f"{c}_range_b_{r}"))
+                cell[(c, r)] = read_log(log).get(fig) if log else None
         others = ", ".join(f"{c} {fmt(cell[(c, 0)])} / {fmt(cell[(c, 1)])}"
                            for c in ("ss_hot", "ss_cold", "ff_cold"))
         print(f"| {label} | {note} | {fmt(cell[('tt', 0)])} | {fmt(cell[('tt', 1)])} | {others} |")

@@ -14,8 +14,8 @@ $SIGNOFF_NETLIST:
              the buffer's capacitance at isum (ac)
     back     sn_bias + sn_dac + sn_disc + sn_lvds, the buffer's pulse pulled
              out of isum at several photoelectron counts: the
-             discriminator's delay law, the driver's delay; a slow
-             triangle: the static trip and release
+             discriminator's delay law, the driver's delay; a slow ramp
+             up and down (transient): the trip and the release
     channel  the transistor channel at 1 and 4 PE, code 21: delay_ns
 
 then model/sn_channel.sv in Icarus with the fitted parameters at 1 and 4 PE;
@@ -224,43 +224,82 @@ def pwl_text(times: list[float], vals: list[float]) -> str:
     return "\n+ ".join(rows)
 
 
+def back_circuit(header: Path, netlist: Path, title: str, shape_t: list[float],
+                 shape_ua: list[float], rest_ua: float, cbuf_ff: float,
+                 i_extra: str) -> list[str]:
+    """DAC, discriminator and driver with the buffer's current pulled out of
+    isum beside the buffer's capacitance (a bench stand-in for the buffer's
+    output): its rest (the servo's residual) and its 1-PE pulse scaled by
+    pe; i_extra is a further source's value (dc, or a PWL)."""
+    return [deck_head(title, header, netlist),
+            f".param code={CODE} pe=0", BIAS, CODE_PINS,
+            "Xdac  code0 code1 code2 code3 code4 code5 isum vbp vbpc vdd 0 sn_dac",
+            "Xdisc isum dout doutb vbn vbp vdd 0 sn_disc",
+            "Xlvds dout doutb outp outn vbn vbp vdd 0 sn_lvds",
+            f"Cbuf  isum 0 {cbuf_ff:.3f}f",
+            "XWisum isum  0 cap_cmim w=3.6u l=3.6u",
+            "XWd    dout  0 cap_cmim w=2.6u l=2.6u",
+            "XWdb   doutb 0 cap_cmim w=2.6u l=2.6u",
+            "XWop   outp  0 cap_cmim w=3.6u l=3.6u",
+            "XWon   outn  0 cap_cmim w=3.6u l=3.6u",
+            "Coutp outp 0 2p", "Coutn outn 0 2p", "Rload outp outn 100",
+            "Vshp  shp 0 pwl(" + pwl_text(shape_t, shape_ua) + ")",
+            f"Bsig  isum 0 i = ({rest_ua:.6f} + pe*v(shp))*1e-6",
+            f"Itri  isum 0 {i_extra}",
+            ".save v(dout) v(outp) v(outn) v(isum)"]
+
+
 def back_deck(header: Path, netlist: Path, shape_t: list[float],
               shape_ua: list[float], rest_ua: float, cbuf_ff: float,
-              pes: tuple[float, ...], tri_ua: float, wave_stem: str) -> str:
-    """DAC, discriminator and driver with the buffer's current pulled out of
-    isum beside the buffer's capacitance: its rest (the servo's residual)
-    and its 1-PE pulse scaled by pe (to the release up to 1 PE, 7 ns
-    above it); then DC sweeps of a current on top of the rest, up from
-    rest and down from fired, for the static trip and release."""
+              pes: tuple[float, ...], wave_stem: str) -> str:
+    """The pulse at each pe: to the release up to 1 PE, 7 ns above it."""
     t_end = T0 + T_SHAPE
-    lines = [deck_head("model bench: discriminator and driver", header, netlist),
-             f".param code={CODE} pe=0", BIAS, CODE_PINS,
-             "Xdac  code0 code1 code2 code3 code4 code5 isum vbp vbpc vdd 0 sn_dac",
-             "Xdisc isum dout doutb vbn vbp vdd 0 sn_disc",
-             "Xlvds dout doutb outp outn vbn vbp vdd 0 sn_lvds",
-             f"Cbuf  isum 0 {cbuf_ff:.3f}f",
-             "XWisum isum  0 cap_cmim w=3.6u l=3.6u",
-             "XWd    dout  0 cap_cmim w=2.6u l=2.6u",
-             "XWdb   doutb 0 cap_cmim w=2.6u l=2.6u",
-             "XWop   outp  0 cap_cmim w=3.6u l=3.6u",
-             "XWon   outn  0 cap_cmim w=3.6u l=3.6u",
-             "Coutp outp 0 2p", "Coutn outn 0 2p", "Rload outp outn 100",
-             "Vshp  shp 0 pwl(" + pwl_text(shape_t, shape_ua) + ")",
-             f"Bsig  isum 0 i = ({rest_ua:.6f} + pe*v(shp))*1e-6",
-             "Itri  isum 0 dc 0",
-             ".save v(dout) v(outp) v(outn) v(isum)",
-             ".control"]
+    lines = back_circuit(header, netlist, "model bench: discriminator and driver",
+                         shape_t, shape_ua, rest_ua, cbuf_ff, "dc 0")
+    lines.append(".control")
     for k, pe in enumerate(pes):
         stop = t_end if pe <= 1.0 else T0 + T_FAST
         lines += [f"alterparam pe={pe:g}", "reset",
                   f"tran {STEP_BLOCK} {stop:g}",
                   f"wrdata {wave_stem}_{k}.txt v(dout) v(outp)-v(outn) v(isum)"]
-    # the sweeps come last: no operating point follows a fired end
-    lines += ["alterparam pe=0", "reset",
-              f"dc Itri 0 {tri_ua:g}u 0.02u",
-              f"wrdata {wave_stem}_up.txt v(dout)",
-              f"dc Itri {tri_ua:g}u 0 -0.02u",
-              f"wrdata {wave_stem}_down.txt v(dout)",
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# trip and release: a slow ramp of current pulled out of isum on top of
+# the rest, a transient from the resting operating point (a DC sweep
+# stalls at the trip's fold, where the resting branch ends): quickly to
+# RAMP_LO of the code-21 current, slowly up to RAMP_HI of it plus 1 uA
+# over RAMP_T, held, slowly back down; ~0.005 uA/ns, so the
+# discriminator's ~3 fC of decision charge moves each reading by about
+# sqrt(2 Q slope) ~ 0.17 uA (the law's Q_d is fitted on the same level)
+RAMP_LO   = 0.2
+RAMP_HI   = 1.3
+RAMP_T    = 3e-6
+RAMP_FAST = 20e-9
+RAMP_HOLD = 100e-9
+
+
+def ramp_pwl(i_code: float) -> tuple[list[float], list[float]]:
+    """The ramp's corners: times (s), currents (uA)."""
+    lo, hi = RAMP_LO * i_code, RAMP_HI * i_code + 1.0
+    t1 = RAMP_FAST
+    t2 = t1 + RAMP_T
+    t3 = t2 + RAMP_HOLD
+    return [0.0, t1, t2, t3, t3 + RAMP_T], [0.0, lo, hi, hi, lo]
+
+
+def ramp_deck(header: Path, netlist: Path, shape_t: list[float],
+              shape_ua: list[float], rest_ua: float, cbuf_ff: float,
+              i_code: float, wave: str) -> str:
+    """The slow ramp up through the trip and down through the release."""
+    ts, vs = ramp_pwl(i_code)
+    pwl = " ".join(f"{t:.6g} {v * 1e-6:.6g}" for t, v in zip(ts, vs))
+    lines = back_circuit(header, netlist, "model bench: discriminator trip and release",
+                         shape_t, shape_ua, rest_ua, cbuf_ff, f"pwl({pwl})")
+    lines += [".control",
+              f"tran 1n {ts[-1]:g} 0 2n",
+              f"wrdata {wave} v(dout)",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -352,24 +391,29 @@ def fit_lsb(bits: dict[int, float]) -> float:
     return sum(c * bits[c] for c in want) / sum(c * c for c in want)
 
 
-def static_trip(up: Path, down: Path, vdd: float) -> tuple[float, float]:
-    """Trip and release (uA) from DC sweeps of the current pulled out of
-    isum (wrdata: current, v(dout)): dout passes vdd/2 rising on the way
-    up, falling on the way down; the release must lie under the trip."""
-    iu, (vu,) = read_wrdata(up)
-    idn, (vd,) = read_wrdata(down)
-    if not (iu[0] < iu[-1] and idn[0] > idn[-1]):
-        raise BenchError("the trip sweeps do not run up, then down")
-    if vu[0] > vdd / 2 or vd[0] < vdd / 2:
-        raise BenchError("dout is not low at the up sweep's start or high at the down sweep's")
-    ton = crossing(iu, vu, vdd / 2, iu[0] - 1.0, True)
-    # the down sweep read from its low end: dout rises through the release
-    toff = crossing(idn[::-1], vd[::-1], vdd / 2, idn[-1] - 1.0, True)
-    if ton is None or toff is None:
-        raise BenchError("the sweeps did not trip and release the discriminator")
-    if toff >= ton:
-        raise BenchError(f"the release ({toff * 1e6:.4g} uA) is not under the trip ({ton * 1e6:.4g} uA)")
-    return ton * 1e6, toff * 1e6
+def trip_release(wave: Path, i_code: float, vdd: float) -> tuple[float, float]:
+    """Trip and release (uA) on the slow ramp: the ramp's current where
+    dout rises through vdd/2 on the way up, and falls on the way down;
+    dout must rest low before the slow part and at the end, and be high
+    while held."""
+    t, (vd,) = read_wrdata(wave)
+    ts, vs = ramp_pwl(i_code)
+    if t[-1] < ts[-1] * (1 - 1e-6):
+        raise BenchError("the trip ramp's transient ends before the ramp")
+    if interp(t, vd, ts[1]) > vdd / 2:
+        raise BenchError("dout is high before the slow ramp: the trip lies under its start")
+    if interp(t, vd, ts[3]) < vdd / 2:
+        raise BenchError("dout is low at the ramp's top: the trip lies over its end")
+    if vd[-1] > vdd / 2:
+        raise BenchError("dout is still high at the ramp's end: no release above its start")
+    t_on = crossing(t, vd, vdd / 2, ts[1], True)
+    t_off = crossing(t, vd, vdd / 2, ts[3], False)
+    if t_on is None or t_off is None or t_on > ts[2]:
+        raise BenchError("dout did not rise on the slow way up and fall on the way down")
+    i_on, i_off = interp(ts, vs, t_on), interp(ts, vs, t_off)
+    if i_off >= i_on:
+        raise BenchError(f"the release ({i_off:.4g} uA) is not under the trip ({i_on:.4g} uA)")
+    return i_on, i_off
 
 
 # ---- the model's trip law, as model/sn_channel.sv steps it -------------------
@@ -676,10 +720,9 @@ def bench() -> None:
     # ---- discriminator and driver ---------------------------------------------
     tab_ua = [ipe[rng] * s for s in tables[rng]]
     times = [T0 + k * DT_SHAPE for k in range(len(tab_ua))]
-    tri_ua = 2.0 * dac[CODE] + 5.0
     deck = folder / "back.sp"
     deck.write_text(back_deck(header, netlist, [0.0] + times, [0.0] + tab_ua,
-                              rest[rng], cbuf[rng], PE_BACK, tri_ua, "back"))
+                              rest[rng], cbuf[rng], PE_BACK, "back"))
     run_ngspice(deck, folder / "back.log")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd) or vdd <= 0.0:
@@ -698,9 +741,13 @@ def bench() -> None:
         if tdf is not None and tzf is not None:
             fall_pts.append((pe, tdf - T0))
             t_drvf.append(tzf - tdf)
-    # sweeps on top of the rest: the pulse's trip level is i_on; the
+    # the ramp on top of the rest: the pulse's trip level is i_on; the
     # static trip in total current out of isum is i_on + rest
-    i_on, i_off = static_trip(folder / "back_up.txt", folder / "back_down.txt", vdd)
+    deck = folder / "ramp.sp"
+    deck.write_text(ramp_deck(header, netlist, [0.0] + times, [0.0] + tab_ua,
+                              rest[rng], cbuf[rng], dac[CODE], "ramp.txt"))
+    run_ngspice(deck, folder / "ramp.log")
+    i_on, i_off = trip_release(folder / "ramp.txt", dac[CODE], vdd)
     ioff = CODE * lsb - (i_on + rest[rng])
     ihys = i_on - i_off
     law = fit_law(tab_ua, DT_SHAPE, list(PE_BACK), t_dout, i_on)

@@ -137,6 +137,66 @@ def lsb_known():
     assert fails(mb.fit_lsb, bits)
 
 
+# ---- deck text -----------------------------------------------------------------
+@test
+def decks_build():
+    h, n = Path("/h/header.spice"), Path("/n/cells.spice")
+    dac = mb.dac_deck(h, n, [1, 21])
+    assert dac.count("alterparam code=") == 2 and "Xdisc isum" in dac
+    buf = mb.buffer_deck(h, n, 0.59, "b.txt")
+    assert "Vis   isum 0 dc 0.590000 ac 1" in buf and "wrdata b.txt" in buf
+    shape_t, shape_ua = [0.0, 2e-9, 3e-9], [0.0, 0.0, 10.0]
+    back = mb.back_deck(h, n, shape_t, shape_ua, -0.5, 320.0, (1.0, 4.0), "bk")
+    assert back.count("\ntran ") == 2 and "wrdata bk_1.txt" in back
+    assert "Bsig  isum 0 i = (-0.500000 + pe*v(shp))*1e-6" in back
+    ramp = mb.ramp_deck(h, n, shape_t, shape_ua, -0.5, 320.0, 10.0, "r.txt")
+    assert "Itri  isum 0 pwl(0 0 2e-08 2e-06 3.02e-06 1.4e-05" in ramp and "wrdata r.txt" in ramp
+    ch = mb.channel_deck(h, n, (1.0, 4.0))
+    assert ch.count("alterparam pe=") == 2 and ch.count("delay.inc") == 2
+    assert ".subckt sn_channel " in ch and ".include" in ch
+    for text in (dac, buf, back, ramp, ch):
+        assert text.startswith("* model bench") and "set num_threads=1" in text
+        assert f".include {h}" in text and f".include {n}" in text
+
+
+# ---- trip and release on the slow ramp -----------------------------------------
+def ramp_wave(path: Path, i_code: float, i_on: float | None, i_rel: float | None,
+              stop: float) -> None:
+    """dout on the ramp: high once over i_on, low again under i_rel."""
+    ts, vs = mb.ramp_pwl(i_code)
+    rows, fired = [], False
+    t = 0.0
+    while t <= stop * (1 + 1e-9):
+        i = mb.interp(ts, vs, min(t, ts[-1]))
+        if i_on is not None and i > i_on:
+            fired = True
+        if fired and i_rel is not None and t > ts[3] and i < i_rel:
+            fired = False
+        rows.append(f"{t:.6e} {1.2 if fired else 0.0}\n")
+        t += 2e-9
+    path.write_text("".join(rows))
+
+
+@test
+def trip_release_known():
+    with tempfile.TemporaryDirectory() as d:
+        w = Path(d) / "ramp.txt"
+        end = mb.ramp_pwl(14.0)[0][-1]
+        ramp_wave(w, 14.0, 8.4, 8.0, end)
+        on, off = mb.trip_release(w, 14.0, 1.2)
+        assert close(on, 8.4, 0.02) and close(off, 8.0, 0.02), (on, off)
+        ramp_wave(w, 14.0, 8.0, 8.4, end)                   # release over the trip
+        assert fails(mb.trip_release, w, 14.0, 1.2)
+        ramp_wave(w, 14.0, None, None, end)                 # never trips
+        assert fails(mb.trip_release, w, 14.0, 1.2)
+        ramp_wave(w, 14.0, 8.4, None, end)                  # never releases
+        assert fails(mb.trip_release, w, 14.0, 1.2)
+        ramp_wave(w, 14.0, 1.0, 0.5, end)                   # trips under the ramp's start
+        assert fails(mb.trip_release, w, 14.0, 1.2)
+        ramp_wave(w, 14.0, 8.4, 8.0, end / 2)               # cut short
+        assert fails(mb.trip_release, w, 14.0, 1.2)
+
+
 # ---- the trip law ------------------------------------------------------------
 def step_table(level: float, n: int = 401, dt: float = 1e-11) -> list[float]:
     return [level] * n

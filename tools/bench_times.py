@@ -4,10 +4,11 @@
 # ==============================================================================
 """Time of each bench of a signoff run, from its run folders.
 
-A run folder spec/BENCH/POINT/ holds run.sp (written as the run starts) and run.log
-(written to its end). Per bench it prints the number of runs, their summed time and the
-wall span from the first start to the last end. A run folder without both files is an
-error: the times would be incomplete.
+A run folder spec/BENCH/POINT/ of a deck holds run.sp (written as the run starts) and
+run.log (written to its end); one of a command bench holds command.log.cmd and
+command.log the same way. Per bench it prints the number of runs, their summed time and
+the wall span from the first start to the last end. A run folder without either pair is
+an error: the times would be incomplete.
 """
 import pathlib
 import sys
@@ -22,10 +23,14 @@ def bench_times(root):
     for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
         starts, ends, total = [], [], 0.0
         for run in sorted(p for p in bench.iterdir() if p.is_dir()):
-            # both files, or an error
-            deck, log = run / "run.sp", run / "run.log"
-            if not deck.is_file() or not log.is_file():
-                raise SystemExit(f"bench_times: {run} lacks run.sp or run.log")
+            # a deck's pair or a command's, or an error
+            pairs = [(run / a, run / b) for a, b in (("run.sp", "run.log"),
+                                                    ("command.log.cmd", "command.log"))]
+            found = [(d, l) for d, l in pairs if d.is_file() and l.is_file()]
+            if not found:
+                raise SystemExit(f"bench_times: {run} lacks run.sp and run.log"
+                                 " (or command.log.cmd and command.log)")
+            deck, log = found[0]
             # written at the run's start and end
             start, end = deck.stat().st_mtime, log.stat().st_mtime
             starts.append(start)

@@ -76,12 +76,12 @@ R1 to R9: review of the first plan
        up (a false fail) or sits on the clamped branch (a false pass), and which one happens can change
        with the corner.
      - medium
-     - Hysteresis goes after the input stage. The noise point is at code 5 (code 3 sat at the trip and
-       its operating point did not converge), about 0.1 PE short of the trip on the resting branch; the
-       slope is that of a 0.05 PE response at the same point, at the code-21 level.
+     - Hysteresis goes after the input stage. The noise point is the resting code whose trip is 0.1
+       to 0.2 PE away, found in the deck with ``dout`` checked low there; the slope is that of the
+       code-21 1-PE waveform where it crosses the trip (H4: code 5, used before, rested fired).
      - ``jitter`` row ``jitter`` (``fwhm_ps``), with ``noise_ratio`` printed beside it.
-     - answered for the estimate (``noise_ratio`` ~1.1 to 1.2); the hysteresis acts at n3, after
-       the input stage (F8).
+     - answered: codes 12 and 13 rest low at every corner, ``noise_ratio`` 1.04 to 1.08 (run named
+       in README.md); the hysteresis acts at n3, after the input stage (F8).
    * - R6
      - A crossing measure that failed kept the value from the previous step, so the bisection in mc,
        func and delay could pass on stale or misread figures.
@@ -113,9 +113,10 @@ R1 to R9: review of the first plan
        gets 12 minutes. The 300-sample run is ``make mc-long``.
      - ``tools/bench_times.py`` after each CI run (``make bench-times``); the times are in
        ``README.md``.
-     - partly answered: ``make test`` took 1450 s on a clean clone of 9b1b7f6 (``README.md``, CI
-       time), inside 30 minutes; mc took 817 s of it, over its 12-minute budget. Each sample now
-       parses the channel once and starts its operating points from guesses (C7).
+     - answered on the last run: ``make test`` took 1176 s on a clean clone of ac24c7f
+       (``README.md``, CI time), inside 30 minutes with the model bench in it; mc took 568 s of
+       it, inside its 12-minute budget (817 s on an earlier clone, so the margin is thin). Each
+       sample parses the channel once and starts its operating points from guesses (C7).
    * - R9
      - The buffer's stack at ss_cold and 1.14 V (V(in), M1's gate with body effect, the amplifier's
        swing, each Vdsat) was not shown to fit.
@@ -149,7 +150,7 @@ P1 to P4: second review of the plan
        budget, and the buffer keeps a noise table per source at ss_hot.
      - ``jitter`` prints ``noise_pe``; project row ``noise_pe`` (<= 0.07 PE, both ranges) in
        ``signoff/snitra.toml``.
-     - open (signoff/pending ``noise_pe``): 0.109 PE in range B at tt (extracted) after three
+     - open (signoff/pending ``noise_pe``): 0.107 PE in range B at tt (extracted) after three
        attempts; 0.041 in A.
    * - P2
      - The extracted layout was checked only for Rin and the discriminator's delay. A layout that adds
@@ -305,7 +306,7 @@ G1 to G5: review of the revised plan
        behind quiet gate lines. The
        noise table per source at ss_hot is in ``sn_buffer.spice`` (replacement runs).
      - ``jitter`` ``noise_pe`` in B at every corner (row ``noise_pe``).
-     - open (signoff/pending ``noise_pe``): range B 0.104 to 0.115 PE (extracted).
+     - open (signoff/pending ``noise_pe``): range B 0.102 to 0.114 PE (extracted).
    * - G3
      - A 3 PE rest in A times k_B = 6 puts 336 uA at ``isum`` in B. At 0.5% matching, the servo's
        sensing error is 0.084 PE against the 0.03 PE allotted.
@@ -399,8 +400,9 @@ with its cause and fix in ``doc/failures.rst``.
        ``tools/mk_nodeset.py`` (32 Newton iterations for a sample's eight operating points at tt, against ~730 of gmin stepping for each).
      - ``tools/bench_times.py`` after each CI run (README.md, CI time); the same thresholds on 16
        runs before and after (doc/failures.rst); ``tests/nodeset_tests.py``, mc's test cases.
-     - answered: ``make test`` took 1450 s on a clean clone of 9b1b7f6 (1973 s before); mc's own
-       12-minute budget is still exceeded (817 s, R8).
+     - answered: ``make test`` took 1176 s on a clean clone of ac24c7f (1973 s before the
+       guesses); mc 568 s of wall time on that run, inside its own 12-minute budget (817 s on the
+       clone of 9b1b7f6, R8).
 
 H1 to H7: review of the drawn core
 ==================================
@@ -465,7 +467,8 @@ the buffer that follows, and stay open until it lands (signoff/pending names the
        anything else prints ``fires_0p3pe = 1``. mc_badrest expects 1; mc_cross30 (a pulse peaking
        near +30 mV) is added and reads 1.
      - ``mc`` row ``quiet_0p3pe`` at every corner, both ranges; mc's test cases.
-     - answered in the bench; the row's figures are those of the run named in README.md.
+     - answered: ``quiet_0p3pe`` reads 0 on all 240 samples (highest 0.3 PE window maximum
+       -86 mV, ss_cold), run named in README.md.
    * - H6
      - ipe.inc took the buffer current's maximum over 10 ns: in range B the ~14 ns tail could be
        read as the spike.

@@ -437,7 +437,14 @@ ff_cold    B        84.8        --        33.6
 1's tt point is a hand run of the same script on signoff's header and
 netlist. The bench then took the static trip and release from DC sweeps in
 place of a slow triangle, and 7 ns records above 1 PE: 173 -> 111 s a run,
-delay_err_ps 64.9 -> 66.4 at ss_cold, A, hand-run.)
+delay_err_ps 64.9 -> 66.4 at ss_cold, A, hand-run. On the schematics at
+ff_cold, range B, those sweeps did not converge: the down sweep's fired
+start, then the up sweep at the trip's fold (8.08 uA, where the resting
+branch ends). The trip and release now come from a transient ramp from the
+resting operating point, ~0.005 uA/ns up and down (about 0.17 uA above the
+DC trip by the law's ~3 fC, 0.08 uA seen at ss_cold); the law's Q_d is
+fitted on the same level. Whole run of ac24c7f: delay_err_ps 32.7 to 68.2
+extracted, 20.6 to 40.7 on the schematics, every corner and range.)
 
 1. The buffer's 1-PE current out of isum with isum held at its rest level,
    an ideal source of it beside the buffer's 318 to 343 fF (ac at 300 MHz)

@@ -49,7 +49,7 @@ EXTRA = [  # label, bench, figure, note
     ("DAC at code 21 over I_pe", "func", "thr21_pe", "the DAC's figure; the channel's threshold is mc's"),
     ("driver current (mA)", "func", "iout_ma", "1.0 within 10%"),
     ("hysteresis trip (uA)", "tail", "ion_ua", "tail bench, DC trip at isum"),
-    ("trip under the DAC (uA)", "model", "ioff_ua", "model bench, static (DC sweeps)"),
+    ("trip under the DAC (uA)", "model", "ioff_ua", "model bench, slow ramp (~0.005 uA/ns)"),
 ]
 # rows whose values.csv entry is absent when one run gave no value
 FALLBACK = {"delay": ("delay", "delay_ns"), "walk": ("walk", "walk_ns"),

@@ -104,7 +104,7 @@ def main() -> int:
         problems = [] if done.returncode == 0 else [f"exit {done.returncode}: {done.stderr.strip()}"]
         want = [("fired", "1", "1"), ("delay", "2.767", "2.785"),
                 ("I_pe at isum", "16.44", "15.96"), ("I_pe spike time", "1.595", "1.525"),
-                ("threshold at code 21", "0.888", "0.915"),
+                ("DAC at code 21 over I_pe", "0.888", "0.915"),
                 ("output current", "0.999", "0.999"),
                 ("buffer current at threshold", "1.192", "1.185"),
                 ("dout half swing", "2.591", "2.608")]

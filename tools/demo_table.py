@@ -33,7 +33,7 @@ TABLE = [
     ("delay (ns), row <= 3 ns",           "row",   "delay",       "{:.3f}"),
     ("I_pe at isum, spike (uA)",          "func",  "ipe_ua",      "{:.2f}"),
     ("I_pe spike time after t0 (ns)",     "func",  "tpk_ns",      "{:.3f}"),
-    ("threshold at code 21 (PE)",         "func",  "thr21_pe",    "{:.3f}"),
+    ("DAC at code 21 over I_pe (PE)",     "func",  "thr21_pe",    "{:.3f}"),
     ("output current at rest (mA)",       "func",  "iout_ma",     "{:.3f}"),
     ("buffer current at threshold (ns)",  "delay", "t_thr_ns",    "{:.3f}"),
     ("dout half swing (ns)",              "delay", "t_dout_ns",   "{:.3f}"),

@@ -115,7 +115,7 @@ drains and is caught by the buffer's LVS.
 - `make test`: the measurement tests, then `signoff run` on each configuration, then
   signoff/pending. This is the test command; `.ci/run` calls it.
 - `make demo`: draws the layouts, runs func and delay at tt in both ranges and prints the 1-PE
-  figures of both ranges (delay, I_pe and its time, threshold at code 21, output current, the
+  figures of both ranges (delay, I_pe and its time, the DAC at code 21 over I_pe, output current, the
   stage times) in a short table (`tools/demo_table.py`); it exits non-zero only when a run or a
   figure is missing, not when a row is unmet. `.ci/run` runs it after `make test`.
 - `make sim BENCH=jitter CORNER=ss_hot`: one bench at one corner (draws the layouts first).

@@ -26,7 +26,7 @@
 * ---- the noise code ----------------------------------------------------------
 * gap(code) = Itrip(code) / I_pe: the sink current the signal must add
 * to trip at that code, over the 1-PE spike's peak of the buffer's
-* current (func's ipe_ua, first 4 ns). A first guess from code 21's
+* current (lib/ipe.inc, as func reads it). A first guess from code 21's
 * sweep (DAC LSB = idac21/21, trip offset idac21 - Itrip21) aims at
 * 0.15 PE; each try sweeps its own code, and one correction follows
 * ---- volts per PE ------------------------------------------------------------
@@ -91,22 +91,25 @@ if $jt_go = 1
     set jt_d21s = "0"
   end
 * ---- code 21, 1 PE: I_pe, then the trip ---------------------------------------
-  tran 2p 10n
-  unlet jt_m_ib jt_m_ip
-  let jt_ta = t0 - 2e-9
-  let jt_tb = t0 + 4e-9
-  meas tran jt_m_ib avg i(v.x1.vam) from=jt_ta to=t0
-  meas tran jt_m_ip max i(v.x1.vam) from=t0 to=jt_tb
-  set jt_h1 = "$?&jt_m_ib"
-  set jt_h2 = "$?&jt_m_ip"
-  if ($jt_h1 = 1) & ($jt_h2 = 1)
-    let jt_ipe = jt_m_ip - jt_m_ib
+  * 15 ns: lib/ipe.inc reads t0-5n to t0+10n
+  tran 2p 15n
+  set jt_tran21 = "$curplot"
+end
+.endc
+* I_pe: the buffer current's 1-PE spike, as func reads it (lib/ipe.inc)
+.include lib/ipe.inc
+.control
+if $jt_go = 1
+  set jt_h1 = "$?&ipe_ua"
+  if $jt_h1 = 1
+    let jt_ipe = ipe_ua*1e-6
     set jt_ipes = "$&jt_ipe"
   else
-    echo "jitter: the buffer's 1-PE peak was not measured; no noise code"
+    echo "jitter: the buffer's 1-PE spike was not measured; no noise code"
     set jt_go = 0
   end
-  set jt_tran21 = "$curplot"
+end
+if $jt_go = 1
   dc Itr 0 20u 0.1u
 end
 .endc

@@ -113,10 +113,11 @@ R1 to R9: review of the first plan
        gets 12 minutes. The 300-sample run is ``make mc-long``.
      - ``tools/bench_times.py`` after each CI run (``make bench-times``); the times are in
        ``README.md``.
-     - answered on the last run: ``make test`` took 1176 s on a clean clone of ac24c7f
-       (``README.md``, CI time), inside 30 minutes with the model bench in it; mc took 568 s of
-       it, inside its 12-minute budget (817 s on an earlier clone, so the margin is thin). Each
-       sample parses the channel once and starts its operating points from guesses (C7).
+     - answered on the last run: ``make test`` took 1410 s on a clean clone of a7e3b0f
+       (``README.md``, CI time; 1176 s on ac24c7f), inside 30 minutes with the model bench in it;
+       mc took 637 s of it, inside its 12-minute budget (817 s on an earlier clone, so the margin
+       is thin). Each sample parses the channel once and starts its operating points from guesses
+       (C7).
    * - R9
      - The buffer's stack at ss_cold and 1.14 V (V(in), M1's gate with body effect, the amplifier's
        swing, each Vdsat) was not shown to fit.
@@ -400,9 +401,9 @@ with its cause and fix in ``doc/failures.rst``.
        ``tools/mk_nodeset.py`` (32 Newton iterations for a sample's eight operating points at tt, against ~730 of gmin stepping for each).
      - ``tools/bench_times.py`` after each CI run (README.md, CI time); the same thresholds on 16
        runs before and after (doc/failures.rst); ``tests/nodeset_tests.py``, mc's test cases.
-     - answered: ``make test`` took 1176 s on a clean clone of ac24c7f (1973 s before the
-       guesses); mc 568 s of wall time on that run, inside its own 12-minute budget (817 s on the
-       clone of 9b1b7f6, R8).
+     - answered: ``make test`` took 1410 s on a clean clone of a7e3b0f (1176 s on ac24c7f, 1973 s
+       before the guesses); mc 637 s of wall time on that run, inside its own 12-minute budget
+       (817 s on the clone of 9b1b7f6, R8).
 
 H1 to H7: review of the drawn core
 ==================================

@@ -46,14 +46,16 @@ demo: setup layout
 # measurement tests, signoff run per configuration, open list
 test: setup unit signoff pending
 
-# measurement tests, the crossings table's and the nodeset tool's
-# tests, then the noise waveform's generator check
+# measurement tests, the crossings table's, the nodeset tool's, the
+# model's and the logic bench's tests, then the noise waveform's
+# generator check
 unit:
 	python3 tests/run_tests.py
 	python3 tests/table_tests.py
 	python3 tests/nodeset_tests.py
 	python3 tests/demo_tests.py
 	python3 tests/model_tests.py
+	python3 tests/logic_tests.py
 	python3 tools/mk_tail_noise.py --check
 
 # signoff run, each configuration; CI draws the GDS first

@@ -469,3 +469,28 @@ times its 1-PE pulse (the mirror's current rises with the signal), and the
 model reads 30 to 67 ps late; in range B at 1 PE it reads ~58 ps early at
 the slow corners. Not mended: a second buffer table at 4 PE would cost two
 more buffer runs in each of the eight runs.
+
+Channel model: a second instance ignored its arrivals
+-----------------------------------------------------
+Cause: the model recorded an arrival and started its stepping loop in two
+always blocks waking on the same rising edge of ``hit``. Their order is the
+simulator's: where the loop ran first it found no pulse, saw the rest state
+and stopped, and the arrival recorded after it was never stepped. With one
+instance (the model bench's) Icarus ran them in the working order; in the
+logic bench, with four instances on one ``hit``, the second never fired.
+
+Fix: the arrival block triggers an event after recording, and the stepping
+loop waits on that event (and on code and range changes). The model tests
+(tests/model_tests.py, the delay held to the fit's law within 2 ps) pass
+unchanged; the logic bench's four channels fire alike.
+
+Logic bench: counters unknown in the first frame
+------------------------------------------------
+Cause: with csb driven high from time zero, the frame counter's clear
+(rst_n and not csb) was low from the start, so no falling edge ever
+reached its flops in RTL simulation; the first 16-bit frame after reset
+did not load. A gate-level or real register is held cleared by the level.
+
+Fix: the bench's pins start unknown, as at power-up, and go to their idle
+levels with the reset, as the chip's pads do; the frame counter then
+clears at the reset.

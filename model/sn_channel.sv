@@ -98,11 +98,15 @@ module sn_channel (
   endfunction
 
   // ---- arrivals ----------------------------------------------------------------
+  // recorded before the stepping loop looks (the kick): two blocks
+  // waking on one edge run in either order
+  event kick;
   always @(posedge hit) begin
     t_hit[n_next]  = $realtime;
     pe_hit[n_next] = pe;
     n_next = (n_next + 1) % NHIT;
     t_last = $realtime;
+    -> kick;
   end
 
   // ---- discriminator: one step ---------------------------------------------
@@ -128,7 +132,7 @@ module sn_channel (
   endfunction
 
   // ---- stepping loop: runs while a pulse or a fired state lasts ---------------
-  always @(posedge hit or code or range_b) begin
+  always @(kick or code or range_b) begin
     if (!busy) begin
       busy = 1'b1;
       while (busy) begin

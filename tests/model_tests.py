@@ -9,10 +9,8 @@ orders where a worst is picked, and missing or garbled inputs that must
 fail. The last tests compile the model in Icarus with a synthetic parameter
 file and hold its delay to the fit's own law (the two must step alike).
 
-tests/misses.txt lists known misses (one test name a line, reason after '#'):
-a listed test that fails is reported as MISS and does not fail the run.
-The last line is 'N passed, N failed' (misses count as failed).
-Python 3.11, standard library only.
+Run by tests/runner.py (known misses in tests/misses.txt; the last line is
+'N passed, N failed'). Python 3.11, standard library only.
 """
 
 from __future__ import annotations
@@ -21,7 +19,6 @@ import math
 import shutil
 import sys
 import tempfile
-import traceback
 from pathlib import Path
 
 # ---- settings ----------------------------------------------------------------
@@ -29,13 +26,9 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "benches"))
 import model as mb  # noqa: E402
 
-MISSES = HERE / "misses.txt"
-TESTS: list = []
-
-
-def test(fn):
-    TESTS.append(fn)
-    return fn
+sys.path.insert(0, str(HERE))
+import runner  # noqa: E402
+test = runner.test
 
 
 def fails(fn, *args, **kw) -> bool:
@@ -330,38 +323,5 @@ def params_tables_must_match():
 
 
 # ---- runner ------------------------------------------------------------------
-def misses() -> set[str]:
-    if not MISSES.exists():
-        return set()
-    out = set()
-    for line in MISSES.read_text().splitlines():
-        name = line.split("#", 1)[0].strip()
-        if name:
-            out.add(name)
-    return out
-
-
-def main() -> int:
-    listed = misses()
-    passed = failed = 0
-    bad = False
-    for fn in TESTS:
-        try:
-            fn()
-        except Exception:                                  # noqa: BLE001
-            failed += 1
-            if fn.__name__ in listed:
-                print(f"MISS {fn.__name__}")
-            else:
-                bad = True
-                print(f"FAIL {fn.__name__}")
-                traceback.print_exc()
-        else:
-            passed += 1
-            print(f"ok   {fn.__name__}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if bad else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(runner.main())

@@ -332,8 +332,12 @@ G1 to G5: review of the revised plan
      - medium
      - Eight rising-edge stages loaded at csb's rise, and a separate falling-edge sdo flop that copies
        the eighth.
-     - ``logic`` row ``logic_bench``, with a chained 16-bit frame.
-     - not built yet (signoff/pending)
+     - ``logic`` row ``logic_bench``: two chained registers, a 16-bit frame loading 10110001 into
+       the far one (check ``frame16``), the same with csb rising before sclk's last fall
+       (``early_csb``), short frames of 0, 7 and 12 clocks, a 24-clock frame, and the channel
+       model's delay following each loaded word (``benches/logic.py``).
+     - answered: logic/sn_cfg.sv has eight rising-edge stages, a falling-edge sdo flop and a load
+       at csb's rise; all 14 checks pass (signoff sim, logic bench).
 
 C1 to C7: corners, crossings and layout
 =======================================

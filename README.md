@@ -95,6 +95,26 @@ the fit's own law among them). The circuit fault `tests/faults/dac_bit4_units.pa
 the DAC drawn with bit 5's source count) moves the bench's `dac_lsb_ua` and `dac21_ua` and fails
 `function_tt`.
 
+## Configuration register
+`logic/sn_cfg.sv` (synthesisable SystemVerilog; pins `rst_n`, `sclk`, `csb`, `sdi`, `sdo`) holds
+the channel's `code[5:0]` and `range_b`, reset to code 21 and range A. The 8-bit word is
+`range_b`, a reserved bit, then `code[5:0]`, MSB first. Bits shift in on `sclk`'s rise while `csb`
+is low, through eight rising-edge stages; `sdo` is a separate flop that copies the eighth stage on
+`sclk`'s fall, so that chained registers pass a frame along and each holds eight rising-edge
+stages. At `csb`'s rise the register loads its last 8 bits when the frame's count of `sclk` rises
+is a non-zero multiple of 8, and keeps its word otherwise. A 16-bit frame loads two chained
+registers (the first 8 bits land in the far one).
+
+The logic bench (`benches/logic.py`, bench `logic`, no corners) runs two Icarus benches:
+`logic/sn_cfg_tb.sv` chains two registers and drives the channel model from each, with 14 checks
+(reset, a 16-bit frame, the same with `csb` rising before `sclk`'s last fall, short frames of 0,
+7 and 12 clocks, a 24-clock frame, the model's delay at 4 PE following each loaded word to the
+picosecond against a model set directly, and code 63 holding 1 PE under its threshold), printing
+`failures`; `logic/sn_cfg_reset_tb.sv` holds the reset with every other pin unknown (then clocked,
+then released) and counts the unknown output bits of both registers and both channel models,
+printing `unknown_outputs`. Its log reading has tests in `tests/logic_tests.py`. The logic fault
+`tests/faults/cfg_reset_code_22.patch` (the reset word one LSB high) fails `logic_bench`.
+
 ## Pinout
 `sn_channel in outp outn iref range_b code0 code1 code2 code3 code4 code5 vdd vss`
 

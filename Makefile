@@ -15,7 +15,7 @@ CROSS_OUT     := build/signoff/crossings
 export PDK := ihp-sg13g2
 KLAYOUT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup demo test unit signoff pending layout layout-png sim mc-long nodeset crossings schematic-sweep bench-times model-params clean
+.PHONY: all setup demo test unit signoff pending layout layout-png sim mc-long nodeset crossings schematic-sweep bench-times model-params flow clean
 
 all: test
 
@@ -54,6 +54,7 @@ unit:
 	python3 tests/nodeset_tests.py
 	python3 tests/demo_tests.py
 	python3 tests/model_tests.py
+	python3 tests/flow_tests.py
 	python3 tools/mk_tail_noise.py --check
 
 # signoff run, each configuration; CI draws the GDS first
@@ -136,6 +137,11 @@ model-params: setup layout
 # wall and summed time per bench, last whole run
 bench-times:
 	python3 tools/bench_times.py build/signoff/snitra
+
+# the register through the stock OpenROAD flow,
+# timed at slow and fast (flow/flow.py)
+flow:
+	python3 flow/flow.py build/flow
 
 # ---- clean -------------------------------------------------------------------
 clean:

@@ -469,3 +469,25 @@ times its 1-PE pulse (the mirror's current rises with the signal), and the
 model reads 30 to 67 ps late; in range B at 1 PE it reads ~58 ps early at
 the slow corners. Not mended: a second buffer table at 4 PE would cost two
 more buffer runs in each of the eight runs.
+
+Flow: the clear race not timed
+------------------------------
+Cause: csb's rise clears whole while the held word samples it, but
+OpenSTA's clear-to-Q arcs are off by default: the path from csb through
+whole's RESET_B into the held word's D was no path at all, so neither the
+flow's hold repair nor the timing saw it.
+
+Fix: sta_preset_clear_arcs_enabled set in flow/sn_cfg.sdc (write_sdc
+carries it through every stage); the race is timed, 0.47 ns of hold slack
+at the fast corner.
+
+Flow: reset released on sdo's edge
+----------------------------------
+Cause: rst_n was timed as released at sclk's fall, the edge of the sdo
+flop: a removal check at that same edge, which the flow met with a delay
+cell on rst_n; with 0.10 ns of hold uncertainty and a 0.15 ns margin it
+added 19 delay cells in all, for 20 flops.
+
+Fix: release midway between sclk's fall and rise (5 ns after the fall),
+hold uncertainty 0.05 ns (one edge; skew is propagated), margin 0.10 ns:
+4 delay cells, between shift stages and the held word.

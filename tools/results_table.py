@@ -41,7 +41,15 @@ ROWS = [  # name, limit, worst is the largest (True) or the smallest
     ("hysteresis", "<= 0.05 PE", True),
     ("tail_one_pulse", "= 1", True),
     ("model_delay", "<= 150 ps", True),
+    ("logic_bench", "<= 0", True),
+    ("logic_reset", "<= 0", True),
+    ("flow_route", "<= 0", True),
+    ("slack_slow", ">= 0 ns", False),
+    ("slack_fast", ">= 0 ns", False),
 ]
+# rows with no corners: RTL in Icarus, or the flow's own library corners
+NO_CORNERS = {"logic_bench": "RTL", "logic_reset": "RTL", "flow_route": "flow",
+              "slack_slow": "slow Liberty", "slack_fast": "fast Liberty"}
 # ---- figures printed beside the rows (not rows) ------------------------------
 EXTRA = [  # label, bench, figure, note
     ("I_pe at isum (uA)", "func", "ipe_ua", "the buffer's 1-PE spike (first peak)"),
@@ -146,6 +154,10 @@ def rows_of(build):
         if pts is None:
             out[name] = ("no value", "no value", "no value")
             continue
+        if name in NO_CORNERS:
+            a = next((v for w, v in pts if w.split() == ["tt"]), None)
+            out[name] = (fmt(a), "(no corners)", f"{fmt(a)} ({NO_CORNERS[name]})")
+            continue
         if name == "pm_driver":
             a = next((v for w, v in pts if w.split()[0] == "tt"), None)
             out[name] = (fmt(a), "(one driver)", worst(pts, largest))
@@ -186,6 +198,9 @@ def main():
     for name in ("spread", "fire_1pe", "quiet_0p3pe"):
         if sr[name] == ("no value", "no value", "no value"):
             sr[name] = ("not run", "not run", "not run (the sweep runs no samples)")
+    for name in NO_CORNERS:
+        if sr[name] == ("no value", "no value", "no value"):
+            sr[name] = ("not run", "(no circuit)", "not run (logic: no schematic)")
     print(f"Extracted: the buffer and the discriminator from their extracted layouts, the "
           f"other blocks schematics; {xrun} (`signoff run signoff/snitra.toml`). "
           f"Schematic: every block from its schematic; {srun} "

@@ -115,6 +115,18 @@ then released) and counts the unknown output bits of both registers and both cha
 printing `unknown_outputs`. Its log reading has tests in `tests/logic_tests.py`. The logic fault
 `tests/faults/cfg_reset_code_22.patch` (the reset word one LSB high) fails `logic_bench`.
 
+The flow (`flow/flow.py`, bench `flow`, no corners) takes the register through the kit's stock
+OpenROAD flow for ihp-sg13g2 (`flow/config.mk`, `make -f $FLOW_HOME/Makefile ... finish`, slow and
+fast corners repaired, fixed router seed, 2 cores) to a routed, filled block, then times the routed
+design with its extracted parasitics (`6_final.spef`) in OpenROAD one Liberty corner at a time
+(`flow/sta.tcl`: slow 1.08 V 125 C, fast 1.32 V -40 C) with a 5% derate on cells and nets, and
+prints `violations` (the detailed router's report, checked against its metrics), `slack_slow_ns`
+and `slack_fast_ns` (the worse of setup and hold, recovery and removal included) and
+`clock_period_ns`. The constraints (`flow/sn_cfg.sdc`) state their assumptions: SPI mode 0 at
+20 ns (50 MHz), `csb` a clock for the held word, and OpenSTA's clear-to-Q arcs switched on, so
+that the clear of the frame flag at `csb`'s rise, which the held word samples on the same edge, is
+timed as hold. Its report reading has tests in `tests/flow_tests.py`.
+
 ## Pinout
 `sn_channel in outp outn iref range_b code0 code1 code2 code3 code4 code5 vdd vss`
 
@@ -139,6 +151,7 @@ drains and is caught by the buffer's LVS.
   stage times) in a short table (`tools/demo_table.py`); it exits non-zero only when a run or a
   figure is missing, not when a row is unmet. `.ci/run` runs it after `make test`.
 - `make sim BENCH=jitter CORNER=ss_hot`: one bench at one corner (draws the layouts first).
+- `make flow`: the register's flow and timing by hand, into build/flow.
 - `make model-params`: the model bench at tt (range A's run) writes the model's default
   parameters, `model/sn_channel_params.svh`; rerun after a circuit or layout change.
 - `make layout`: draws the buffer and the discriminator into build/gds/ (no GDS is committed);

@@ -6,8 +6,9 @@
 
 Known answers tight enough to catch a factor of 2 or a swapped sign, both
 orders where a worst is picked, and missing or garbled reports that must
-fail. No flow runs. The last line is 'N passed, N failed'.
-Python 3.11, standard library only.
+fail. No flow runs. Run by tests/runner.py (known misses in
+tests/misses.txt; the last line is 'N passed, N failed'). Python 3.11,
+standard library only.
 """
 
 from __future__ import annotations
@@ -16,7 +17,6 @@ import os
 import subprocess
 import sys
 import tempfile
-import traceback
 from pathlib import Path
 
 # ---- settings ----------------------------------------------------------------
@@ -26,12 +26,9 @@ SCRIPT = HERE.parent / "flow" / "flow.py"
 sys.path.insert(0, str(HERE.parent / "flow"))
 import flow as fl  # noqa: E402
 
-TESTS: list = []
-
-
-def test(fn):
-    TESTS.append(fn)
-    return fn
+sys.path.insert(0, str(HERE))
+import runner  # noqa: E402
+test = runner.test
 
 
 def case(name: str) -> str:
@@ -173,21 +170,5 @@ def script_without_flow_fails():
 
 
 # ---- runner ------------------------------------------------------------------
-def main() -> int:
-    passed = failed = 0
-    for fn in TESTS:
-        try:
-            fn()
-        except Exception:                                  # noqa: BLE001
-            failed += 1
-            print(f"FAIL {fn.__name__}")
-            traceback.print_exc()
-        else:
-            passed += 1
-            print(f"ok   {fn.__name__}")
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(runner.main())

@@ -15,7 +15,7 @@ CROSS_OUT     := build/signoff/crossings
 export PDK := ihp-sg13g2
 KLAYOUT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup demo test unit signoff pending layout layout-png sim mc-long nodeset crossings schematic-sweep bench-times model-params flow clean
+.PHONY: all setup demo test unit signoff pending layout layout-png sim mc-long nodeset crossings schematic-sweep bench-times model-params flow datasheet plots clean
 
 all: test
 
@@ -57,6 +57,7 @@ unit:
 	python3 tests/model_tests.py
 	python3 tests/logic_tests.py
 	python3 tests/flow_tests.py
+	python3 tests/datasheet_tests.py
 	python3 tools/mk_tail_noise.py --check
 
 # signoff run, each configuration; CI draws the GDS first
@@ -144,6 +145,25 @@ bench-times:
 # timed at slow and fast (flow/flow.py)
 flow:
 	python3 flow/flow.py build/flow
+
+# ---- datasheet ---------------------------------------------------------------
+# doc/datasheet.rst from the last whole run and the schematic
+# sweep; RUN and SCH_RUN name them in the text:
+#   make datasheet RUN="the whole run of .ci/run on a clean clone of X"
+RUN_DIR ?= build/signoff/snitra
+SCH_DIR ?= build/schematic
+datasheet:
+	@test -n "$(RUN)" -a -n "$(SCH_RUN)" || { echo "datasheet: give RUN=... and SCH_RUN=... (the runs' names)"; exit 1; }
+	python3 tools/datasheet.py $(RUN_DIR) "$(RUN)" $(SCH_DIR) "$(SCH_RUN)"
+
+# the datasheet's plots into doc/; matplotlib from PyPI into a
+# folder of its own (build/plotenv), so an empty HOME serves
+PLOTENV := build/plotenv
+plots:
+	@test -n "$(RUN)" || { echo "plots: give RUN=... (the run's name)"; exit 1; }
+	test -x $(PLOTENV)/bin/python || python3 -m venv $(PLOTENV)
+	$(PLOTENV)/bin/python -c 'import matplotlib' 2>/dev/null || $(PLOTENV)/bin/pip install --quiet matplotlib
+	$(PLOTENV)/bin/python tools/plots.py $(RUN_DIR) "$(RUN)"
 
 # ---- clean -------------------------------------------------------------------
 clean:

@@ -12,6 +12,10 @@
 * iout_ma       |v(outp)-v(outn)| / 100 ohm at rest
 * iout_hi_ma    the same at the fired peak
 * no figure     when its measures fail
+* ---- waveform file -----------------------------------------------------------
+* func_wave.txt  in the run folder, for tools/plots.py: isum_ua
+*               (buffer current out of isum) and vdiff_mv (outp-outn),
+*               401 points, 100 ps apart, t0-5n to t0+35n
 * ---- probed top level --------------------------------------------------------
 * sn_channel with two 0 V ammeters at isum: one channel a deck, one iref
 .include ../circuits/sn_channel.spice
@@ -63,4 +67,32 @@ if ($fn_h4 = 1) & ($fn_h5 = 1)
   echo "iout_ma = $&iout_ma"
   echo "iout_hi_ma = $&iout_hi_ma"
 end
+.endc
+* ---- waveform for the datasheet ----------------------------------------------
+* the two vectors put on a uniform 100 ps scale in a plot of their
+* own (interpolate), after every figure above; no figure
+.control
+set wf_go = "$?&time"
+if $wf_go = 1
+  if (t0 - 5e-9 < vecmin(time)) | (t0 + 35e-9 > vecmax(time))
+    set wf_go = 0
+  end
+end
+if $wf_go = 1
+  let wf_i   = i(v.x1.vam)*1e6
+  let wf_vd  = (v(outp) - v(outn))*1e3
+  set wf_src = $curplot
+  setplot new
+  let time   = t0 - 5e-9 + 40e-9*vector(401)/400
+  setscale time
+  let isum_ua  = interpolate({$wf_src}.wf_i)
+  let vdiff_mv = interpolate({$wf_src}.wf_vd)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata func_wave.txt isum_ua vdiff_mv
+  setplot $wf_src
+else
+  echo "func: no func_wave.txt (the transient does not cover t0-5n to t0+35n)"
+end
+unset wf_go wf_src
 .endc

@@ -67,6 +67,8 @@ I_pe (func's `ipe_ua`) is the buffer current's 1-PE spike, read as its first loc
 charge arrival, with its time `tpk_ns` beside it; in range B the sensor's ~14 ns tail stands lower
 than the spike, so range B's I_pe is the spike, as range A's is (figures above).
 
+The datasheet, `doc/datasheet.rst` (tables by `make datasheet`, plots by `make plots`, both from
+the last whole run), gives every row per range at every corner with the schematic beside it.
 What is still open, with its reason, is in `signoff/pending`; the design-review findings and
 their answers are in `doc/design_review.rst`, the design failures met in `doc/failures.rst`.
 Jitter and noise_pe are estimates from `.noise` (ngspice's devices are silent in transient).
@@ -165,6 +167,10 @@ drains and is caught by the buffer's LVS.
   `tools/mk_nodeset.py` writes `benches/lib/mc_nodeset.inc`, the mc bench's operating-point
   guesses (starting points only; rerun after a circuit or layout change).
 - `make bench-times`: the time of each bench of the last whole run.
+- `make datasheet RUN="..." SCH_RUN="..."`: `doc/datasheet.rst` from the last whole run
+  (build/signoff/snitra, or RUN_DIR=) and the schematic sweep (build/schematic, or SCH_DIR=),
+  named in its text (`tools/datasheet.py`); `make plots RUN="..."`: its three plots in doc/
+  (`tools/plots.py`; installs matplotlib from PyPI into build/plotenv).
 - `python3 tools/results_table.py build/signoff/snitra RUN build/schematic RUN`: this README's
   results table from the last whole run and the last schematic sweep.
 

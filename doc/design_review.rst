@@ -113,10 +113,10 @@ R1 to R9: review of the first plan
        gets 12 minutes. The 300-sample run is ``make mc-long``.
      - ``tools/bench_times.py`` after each CI run (``make bench-times``); the times are in
        ``README.md``.
-     - answered on the last run: ``make test`` took 1410 s on a clean clone of a7e3b0f
-       (``README.md``, CI time; 1176 s on ac24c7f), inside 30 minutes with the model bench in it;
-       mc took 637 s of it, inside its 12-minute budget (817 s on an earlier clone, so the margin
-       is thin). Each sample parses the channel once and starts its operating points from guesses
+     - answered on the last run: ``make test`` took 1234 s on a clean clone of fa5c8e1
+       (``README.md``, CI time; 1410 s on a7e3b0f), inside 30 minutes with the model bench, the
+       logic bench and the register's flow in it; mc took 567 s of it, inside its 12-minute
+       budget (817 s on an earlier clone, so the margin is thin). Each sample parses the channel once and starts its operating points from guesses
        (C7).
    * - R9
      - The buffer's stack at ss_cold and 1.14 V (V(in), M1's gate with body effect, the amplifier's
@@ -178,8 +178,9 @@ P1 to P4: second review of the plan
      - medium
      - At csb's rise the register loads its last 8 bits when the count of sclk rises is a non-zero
        multiple of 8, and keeps its old value otherwise.
-     - ``logic`` row ``logic_bench``, with two chained registers loaded by one 16-bit frame.
-     - not built yet (signoff/pending)
+     - ``logic`` row ``logic_bench``, with two chained registers loaded by one 16-bit frame
+       (checks ``frame16``, ``frame24``, ``short0``, ``short7``, ``short12``).
+     - answered: ``logic_bench`` met (0 failures of 14 checks) in the whole run of fa5c8e1.
 
 F1 to F8: review of the first cut
 =================================
@@ -337,7 +338,9 @@ G1 to G5: review of the revised plan
        (``early_csb``), short frames of 0, 7 and 12 clocks, a 24-clock frame, and the channel
        model's delay following each loaded word (``benches/logic.py``).
      - answered: logic/sn_cfg.sv has eight rising-edge stages, a falling-edge sdo flop and a load
-       at csb's rise; all 14 checks pass (signoff sim, logic bench).
+       at csb's rise; all 14 checks pass in the whole run of fa5c8e1 (row ``logic_bench`` met), and
+       the routed register meets timing at both Liberty corners (``slack_slow`` 0.308 ns,
+       ``slack_fast`` 0.0947 ns, the clear race at csb's rise timed as hold).
 
 C1 to C7: corners, crossings and layout
 =======================================
@@ -405,8 +408,8 @@ with its cause and fix in ``doc/failures.rst``.
        ``tools/mk_nodeset.py`` (32 Newton iterations for a sample's eight operating points at tt, against ~730 of gmin stepping for each).
      - ``tools/bench_times.py`` after each CI run (README.md, CI time); the same thresholds on 16
        runs before and after (doc/failures.rst); ``tests/nodeset_tests.py``, mc's test cases.
-     - answered: ``make test`` took 1410 s on a clean clone of a7e3b0f (1176 s on ac24c7f, 1973 s
-       before the guesses); mc 637 s of wall time on that run, inside its own 12-minute budget
+     - answered: ``make test`` took 1234 s on a clean clone of fa5c8e1 (1410 s on a7e3b0f, 1973 s
+       before the guesses); mc 567 s of wall time on that run, inside its own 12-minute budget
        (817 s on the clone of 9b1b7f6, R8).
 
 H1 to H7: review of the drawn core

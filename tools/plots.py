@@ -96,7 +96,7 @@ def draw(run: Path, name: str, out: Path) -> list[Path]:
     a2.set_ylabel("outp - outn (mV)")
     a2.set_xlabel("time after charge arrival (ns)")
     a1.legend(fontsize=8)
-    a1.set_title(f"1 PE, code 21, tt, extracted ({foot})", fontsize=8)
+    a1.set_title(f"1 PE, code 21, tt, extracted\n{foot}", fontsize=7)
     for a in (a1, a2):
         a.grid(alpha=0.3)
     done.append(save(fig, out / "datasheet_pulse.png"))
@@ -114,8 +114,8 @@ def draw(run: Path, name: str, out: Path) -> list[Path]:
     ax.plot([], [], color="0.3", marker="o", ls="none", ms=4, label="mc mean at 21 (A o, B s)")
     ax.set_xlabel("code")
     ax.set_ylabel("static trip over I_pe (PE)")
-    ax.set_title(f"lines: model fit's static trip; points: mc bisection; extracted ({foot})",
-                 fontsize=8)
+    ax.set_title(f"lines: model fit's static trip; points: mc bisection; extracted\n{foot}",
+                 fontsize=7)
     ax.legend(fontsize=7, ncol=2)
     ax.grid(alpha=0.3)
     done.append(save(fig, out / "datasheet_threshold.png"))
@@ -136,7 +136,7 @@ def draw(run: Path, name: str, out: Path) -> list[Path]:
     ax.set_xticks(PE, [str(p) for p in PE])
     ax.set_xlabel("photoelectrons")
     ax.set_ylabel("delay to the output's zero crossing (ns)")
-    ax.set_title(f"code 21, extracted ({foot})", fontsize=8)
+    ax.set_title(f"code 21, extracted\n{foot}", fontsize=7)
     ax.legend(fontsize=6, ncol=2)
     ax.grid(alpha=0.3)
     done.append(save(fig, out / "datasheet_delay.png"))

@@ -112,16 +112,13 @@ def values(run: Path) -> dict[str, list[tuple[str, float | None]]]:
 def statuses(run: Path) -> dict[str, str]:
     """{row: pass|fail} as signoff judged it (report.json); a stretch
     row, from signoff's note on it: 'stretch, met' or the like."""
-    path = run / "report.json"
-    if not path.is_file():
-        raise DatasheetError(f"no {path}")
+    rep = report(run)
     try:
-        rep = json.loads(path.read_text())
         spec = rep["checks"]["spec"]
         out = {i["name"]: i["status"] for i in spec["items"]}
         notes = spec.get("notes", [])
     except (ValueError, KeyError, TypeError) as e:
-        raise DatasheetError(f"{path}: no spec items ({e})") from None
+        raise DatasheetError(f"{run / 'report.json'}: no spec items ({e})") from None
     for note in notes:
         m = re.match(r"stretch row (\w+), (\w+)", str(note))
         if m and m.group(1) not in out:

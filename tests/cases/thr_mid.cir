@@ -1,0 +1,44 @@
+* ==============================================================================
+* thr_mid -- threshold 0.62 PE inside the 0.02 to 2.6 PE bracket
+* ==============================================================================
+* ---- stand-in ----------------------------------------------------------------
+* Behavioural stand-in for the channel (test deck only): the output crosses
+* zero when pe exceeds thr.  s(t) is 0 at rest and 1 from t0+1n to t0+5n;
+*   vd = v(outp)-v(outn) = vrest + (vpk - vrest) s(t),  vpk = 0.4 V (pe - thr)
+* q(t) = pe s(t) is the pulse source that thr.inc scales (thr_pwl), so
+*   vd = vrest + (-0.4 V thr - vrest) s(t) + 0.4 V q(t)
+* The window's maximum is max(vrest, vpk), above zero exactly when pe > thr.
+* Here thr = 0.62, vrest = -0.1 V, code 21.
+* ---- expected ----------------------------------------------------------------
+* both ends checked: 0.02 quiet, 2.6 fires; 8 steps 1.31 f, 0.665 f, 0.3425,
+* 0.50375, 0.584375, 0.624688 f, 0.604531, 0.614609: bracket 0.614609 to
+* 0.624688; thr_err_pe negative: 0.6196484 - 21/32
+* (a +50 mV firing level would give 0.745, twice the charge 1.24)
+* expect: thr_pe     = 0.6196484 +- 0.0002
+* expect: thr_err_pe = -0.0366016 +- 0.0002
+* expect: code       = 21
+* expect: thr_lo_pe  = 0.6146094 +- 0.0002
+* expect: thr_hi_pe  = 0.6246875 +- 0.0002
+* ---- netlist -----------------------------------------------------------------
+.param t0=5n pe=1 thr=0.62 vrest=-0.1
+.csparam t0={t0}
+.csparam thr_pe0={pe}
+.csparam thr_code=21
+Vs s    0 pwl(0 0 {t0+0.5n} 0 {t0+1n} 1 {t0+5n} 1 {t0+6n} 0)
+Vq q    0 pwl(0 0 {t0+0.5n} 0 {t0+1n} {pe} {t0+5n} {pe} {t0+6n} 0)
+Bp outp 0 V = 0.6 + 0.5*(vrest + (-0.4*thr - vrest)*V(s) + 0.4*V(q))
+Bn outn 0 V = 0.6 - 0.5*(vrest + (-0.4*thr - vrest)*V(s) + 0.4*V(q))
+* ---- run ---------------------------------------------------------------------
+.control
+set num_threads=1
+set thr_step = 5p
+set thr_stop = 15n
+set thr_pwl = "@vq[pwl]"
+.endc
+* measurement under test
+.include ../../benches/lib/thr.inc
+* end mark
+.control
+echo "@case-end"
+.endc
+.end

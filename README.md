@@ -72,6 +72,20 @@ I_pe (func's `ipe_ua`) is the buffer current's 1-PE spike, read as its first loc
 charge arrival, with its time `tpk_ns` beside it; in range B the sensor's ~14 ns tail stands lower
 than the spike, so range B's I_pe is the spike, as range A's is (figures above).
 
+The threshold-transfer bench (`benches/thr.sp`, bench `thr`, logic in `benches/lib/thr.inc`)
+finds the channel's threshold at one code, nominal devices, by bisection on the sensor's charge:
+the circuit is parsed once and each 15 ns transient scales the avalanche PWL with `alter`. A
+charge fires when `outp - outn` rests below -50 mV over [t0-5 ns, t0] and rises above zero within
+[t0, t0+10 ns]. The bracket's ends are fixed, not taken from the code: 0.02 PE must stay quiet and
+2.6 PE must fire (else 5.2 PE must, and the bracket is 2.6 to 5.2 PE); eight steps then leave a
+bracket 0.010 PE wide. It prints `thr_pe` (the bracket's middle), `thr_err_pe` = thr_pe - code/32,
+`code` and the final bracket `thr_lo_pe`, `thr_hi_pe`; nothing when an end is wrong, the output
+does not rest low or a measure fails (a plain line says which). Row `thr_transfer` holds
+`thr_err_pe` within 0.1 PE at codes 6, 21, 42 and 63 in both ranges at tt; `thr_transfer_corners`
+prints it at every corner (stretch). A run takes about 55 s of one core (10 or 11 transients). It
+has been run alone at tt (`signoff sim signoff/snitra.toml thr --corner tt`), not in a whole run:
+the table above has no row of it yet. Its tests are `tests/cases/thr_*.cir`.
+
 The datasheet, `doc/datasheet.rst` (tables by `make datasheet`, plots by `make plots`, both from
 the last whole run), gives every row per range at every corner with the schematic beside it.
 What is still open, with its reason, is in `signoff/pending`; the design-review findings and

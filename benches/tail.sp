@@ -6,6 +6,7 @@
 *               triangle of current pulled out of isum
 * pulses        output pulses from one 1-PE event at code 21 with
 *               noise added at isum (lib/pulses.inc): exactly one
+*               for each noise seed
 * ipe_ua        1-PE peak of the buffer's current (lib/ipe.inc)
 * ---- noise -------------------------------------------------------------------
 * ngspice's devices are silent in transient: a seeded waveform of unit
@@ -15,6 +16,14 @@
 * B 0.124 PE of I_pe ~18.2 uA, rounded up to 0.95 and 2.3 uA; the
 * extracted channel's is smaller (0.045 PE of 14.7 uA, 0.115 PE of
 * 14.5 uA at ss_hot), so this injects more noise than .noise gives
+* ---- noise seeds -------------------------------------------------------------
+* seed 0 (default)  the bench's first waveform: hysteresis and
+*                   tail_one_pulse rows
+* seed 1..8         other realisations, same band (tail_seeds_b)
+* other seeds       not in the include: ngspice stops (make
+*                   tail-seeds writes 1..60 into build/)
+* every seed runs the triangle too (~10% of a run); only seed 0's
+* hyst_pe is read by a row
 * ---- channel and sensor ------------------------------------------------------
 .param vdd=1.2 range_b=0 code=21 pe=1 t0=2.6u hv=54 ramp0=1 tramp=1n
 .param inz={0.95u + range_b*1.35u}
@@ -31,6 +40,8 @@ Xsens   in hvn sn_sensor
 * discriminator's ~2 ns delay moves each edge by < 0.003 PE
 Iramp   x1.isum rmp pwl(0 0 {tr0} 0 {tr0+trise} {itop} {tr0+2*trise} 0)
 Vramp   rmp 0 0
+.param seed=0
+.csparam nzseed = {seed}
 .include lib/tail_noise.inc
 Bnz     0 x1.isum i = {inz}*v(nzu)
 * dout read through an ideal copy: a probe only
@@ -45,6 +56,7 @@ Edc     dcopy 0 x1.dout 0 1
 * ---- transient ---------------------------------------------------------------
 * 1 ns largest step: the triangle's edges are read to 0.025 uA
 .control
+echo "tail: noise seed $&nzseed"
 tran 0.1n $&tstop 0 1n
 .endc
 .include lib/ipe.inc

@@ -540,8 +540,10 @@ discriminator, the DAC and the buffer. Each stays open until its bench shows it.
      - medium
      - The tail bench on several seeds in range B at ss_hot, each giving one pulse; a re-arm hold-off
        or a band that keeps the noise out (later work on sn_disc).
-     - ``tail`` ``pulses`` (one seed today).
-     - open: the tail bench still runs one seed.
+     - ``tail`` ``pulses`` on noise seeds 1 to 8 in range B at ss_hot (row ``tail_seeds_b``);
+       ``make tail-seeds`` on seeds 1 to 60 (``runs/tail-seeds.txt``).
+     - open: with the present discriminator seeds 1, 11, 21 and 39 of 60 give two pulses
+       (``signoff sim`` at commit d00eb1d, extracted buffer and discriminator).
    * - J5
      - Range B's noise floor (the sensor and M2) sits at 0.072 to 0.078 PE against the project's
        0.07 PE row.

@@ -516,3 +516,15 @@ added 19 delay cells in all, for 20 flops.
 Fix: release midway between sclk's fall and rise (5 ns after the fall),
 hold uncertainty 0.05 ns (one edge; skew is propagated), margin 0.10 ns:
 4 delay cells, between shift stages and the held word.
+
+Discriminator, range B: a second pulse on the noisy tail
+--------------------------------------------------------
+Cause: the tail bench on noise seeds 1 to 60 (range B, ss_hot, code 21,
+buffer and discriminator extracted): seeds 1, 11, 21 and 39 give two
+pulses. On seed 1 the first pulse ends 18.2 ns after charge arrival and
+the noise on the tail fires again at 20.8 ns for 0.8 ns; the hysteresis
+there is 0.034 PE, and nothing holds the output off after its release.
+
+Fix: open. The hysteresis row stays <= 0.05 PE; a re-arm hold-off after
+release or a band that keeps the noise out (design review J4), held by row
+tail_seeds_b and make tail-seeds.

@@ -72,6 +72,23 @@ I_pe (func's `ipe_ua`) is the buffer current's 1-PE spike, read as its first loc
 charge arrival, with its time `tpk_ns` beside it; in range B the sensor's ~14 ns tail stands lower
 than the spike, so range B's I_pe is the spike, as range A's is (figures above).
 
+The tail bench (`benches/tail.sp`) reads the discriminator's hysteresis on a slow triangle at
+`isum` (`hyst_pe`) and counts the output pulses of one photoelectron at code 21 with band-limited
+noise added at `isum` (`pulses`): a unit-rms waveform through two poles at 350 MHz, scaled to the
+rms current of the jitter bench's .noise at ss_hot (0.95 uA in A, 2.3 uA in B).
+`tools/mk_tail_noise.py` writes the waveforms of noise seeds 0 to 8 into `benches/lib/tail_noise.inc`
+and the deck's `.param seed` picks one (any other seed stops the run). Seed 0, the default, is the
+bench's first waveform, unchanged (same figures to every printed digit at ss_hot in B); rows
+`hysteresis` and `tail_one_pulse` read it. Row `tail_seeds_b` runs seeds 1 to 8 in range B at
+ss_hot, in runs of their own (the hysteresis row reads none of them); each run takes about 55 s on
+one core, the triangle included (it costs about a tenth of a run), so the row adds about 440 s of
+summed time to a whole run. `make tail-seeds` runs seeds 1 to 60 the same way from an include
+written into build/ and keeps the output in `runs/tail-seeds.txt`. With the present discriminator
+(buffer and discriminator extracted, the other blocks schematics; `signoff sim` at commit d00eb1d,
+not a whole run), 56 of the 60 seeds gave exactly one pulse; seeds 1, 11, 21 and 39 gave two
+(seed 1: a second pulse 20.8 to 21.6 ns after charge arrival, 2.6 ns after the first one ended),
+so `tail_seeds_b` is unmet on seed 1 (design review J4).
+
 The datasheet, `doc/datasheet.rst` (tables by `make datasheet`, plots by `make plots`, both from
 the last whole run), gives every row per range at every corner with the schematic beside it.
 What is still open, with its reason, is in `signoff/pending`; the design-review findings and
@@ -168,6 +185,8 @@ drains and is caught by the buffer's LVS.
   `doc/corners.rst`.
 - `make schematic-sweep`: every bench but mc (the model bench too) on the schematics at each row's corners
   (build/schematic), the schematic column of the table above.
+- `make tail-seeds`: the tail bench in range B at ss_hot on noise seeds 1 to 60 (outside CI, 2 runs
+  at once, about 27 minutes), output and the count of seeds with one pulse in `runs/tail-seeds.txt`.
 - `make nodeset`: one mismatch sample at tt and at ss_cold in both ranges, then
   `tools/mk_nodeset.py` writes `benches/lib/mc_nodeset.inc`, the mc bench's operating-point
   guesses (starting points only; rerun after a circuit or layout change).

@@ -3,18 +3,21 @@
 * ==============================================================================
 .subckt sn_dac code0 code1 code2 code3 code4 code5 isum vbp vbpc vdd vss
 * ---- scale -------------------------------------------------------------------
-* sized so that the channel's threshold at code 21 is near 0.656 PE
-* (1.75u gave mc means of 0.72 and 0.68 PE at tt, extracted blocks;
-* 1.67u gives 0.68 in range A without mismatch, hand-run); the discriminator
-* trips ~6 uA under the DAC current, so LSB is not I_pe/32
+* LSB = I_pe/32: the discriminator trips at zero net current, so the
+* threshold is the DAC's current alone (code 21 = 0.656 PE at tt);
+* 1.38u gives 0.60 uA at tt against I_pe 19.1 uA (hand-run func,
+* extracted buffer, schematic discriminator); the LSB comes from the
+* fixed bench reference, so its ratio to I_pe moves with the corner
 * ---- unit cell ---------------------------------------------------------------
 * a copy of sn_bias's PMOS unit (vbp, vbpc) scaled by geometry, sized
 * for what the bias delivers (func idac_ua at tt), not for an ideal
-* 10 uA; LSB source w=1.67u l=4u at VSG = vdd - vbp, ~0.69 uA;
+* 10 uA; LSB source w=1.38u l=4u at VSG = vdd - vbp, ~0.60 uA;
 * long l for matching (A_VT / sqrt(W L))
-.param wsrc=1.67u lsrc=4u wcas=1u lcas=1u wsw=1u lsw=0.13u
+.param wsrc=1.38u lsrc=4u wcas=1u lcas=1u
 * ---- bits --------------------------------------------------------------------
 * each bit: source (vbp) -> cascode (vbpc) -> PMOS switch -> isum
+* the switch is cascoded: its size sets no current, only isum's
+* load: one small switch a bit (63 unit-sized ones put ~80 fF on isum)
 * bit i: one instance, m = 2^i (one mismatch draw a bit, as the kit
 * scales it); static CMOS code levels: a local inverter per bit
 * drives its switch, on while code_i is high
@@ -23,35 +26,35 @@ XI0p  cb0   code0 vdd  vdd  sg13_lv_pmos w=0.5u   l=0.13u         $ local invert
 XI0n  cb0   code0 vss  vss  sg13_lv_nmos w=0.3u   l=0.13u         $ small: static level
 XS0   s0    vbp   vdd  vdd  sg13_lv_pmos w={wsrc} l={lsrc} m=1    $ source, 1 unit
 XC0   c0    vbpc  s0   vdd  sg13_lv_pmos w={wcas} l={lcas} m=1    $ cascode, at vbpc
-XW0   isum  cb0   c0   vdd  sg13_lv_pmos w={wsw}  l={lsw}  m=1    $ switch, short l
+XW0   isum  cb0   c0   vdd  sg13_lv_pmos w=0.3u  l=0.13u m=1    $ one switch, small drain
 * ---- bit 1: 2 LSB ------------------------------------------------------------
 XI1p  cb1   code1 vdd  vdd  sg13_lv_pmos w=0.5u   l=0.13u         $ local inverter
 XI1n  cb1   code1 vss  vss  sg13_lv_nmos w=0.3u   l=0.13u         $ small: static level
 XS1   s1    vbp   vdd  vdd  sg13_lv_pmos w={wsrc} l={lsrc} m=2    $ source, 2 units
 XC1   c1    vbpc  s1   vdd  sg13_lv_pmos w={wcas} l={lcas} m=2    $ cascode, at vbpc
-XW1   isum  cb1   c1   vdd  sg13_lv_pmos w={wsw}  l={lsw}  m=2    $ switch, short l
+XW1   isum  cb1   c1   vdd  sg13_lv_pmos w=0.3u  l=0.13u m=1    $ one switch, small drain
 * ---- bit 2: 4 LSB ------------------------------------------------------------
 XI2p  cb2   code2 vdd  vdd  sg13_lv_pmos w=0.5u   l=0.13u         $ local inverter
 XI2n  cb2   code2 vss  vss  sg13_lv_nmos w=0.3u   l=0.13u         $ small: static level
 XS2   s2    vbp   vdd  vdd  sg13_lv_pmos w={wsrc} l={lsrc} m=4    $ source, 4 units
 XC2   c2    vbpc  s2   vdd  sg13_lv_pmos w={wcas} l={lcas} m=4    $ cascode, at vbpc
-XW2   isum  cb2   c2   vdd  sg13_lv_pmos w={wsw}  l={lsw}  m=4    $ switch, short l
+XW2   isum  cb2   c2   vdd  sg13_lv_pmos w=0.3u  l=0.13u m=1    $ one switch, small drain
 * ---- bit 3: 8 LSB ------------------------------------------------------------
 XI3p  cb3   code3 vdd  vdd  sg13_lv_pmos w=0.5u   l=0.13u         $ local inverter
 XI3n  cb3   code3 vss  vss  sg13_lv_nmos w=0.3u   l=0.13u         $ small: static level
 XS3   s3    vbp   vdd  vdd  sg13_lv_pmos w={wsrc} l={lsrc} m=8    $ source, 8 units
 XC3   c3    vbpc  s3   vdd  sg13_lv_pmos w={wcas} l={lcas} m=8    $ cascode, at vbpc
-XW3   isum  cb3   c3   vdd  sg13_lv_pmos w={wsw}  l={lsw}  m=8    $ switch, short l
+XW3   isum  cb3   c3   vdd  sg13_lv_pmos w=0.3u  l=0.13u m=1    $ one switch, small drain
 * ---- bit 4: 16 LSB -----------------------------------------------------------
 XI4p  cb4   code4 vdd  vdd  sg13_lv_pmos w=0.5u   l=0.13u         $ local inverter
 XI4n  cb4   code4 vss  vss  sg13_lv_nmos w=0.3u   l=0.13u         $ small: static level
 XS4   s4    vbp   vdd  vdd  sg13_lv_pmos w={wsrc} l={lsrc} m=16   $ source, 16 units
 XC4   c4    vbpc  s4   vdd  sg13_lv_pmos w={wcas} l={lcas} m=16   $ cascode, at vbpc
-XW4   isum  cb4   c4   vdd  sg13_lv_pmos w={wsw}  l={lsw}  m=16   $ switch, short l
+XW4   isum  cb4   c4   vdd  sg13_lv_pmos w=0.5u  l=0.13u m=1    $ one switch, small drain
 * ---- bit 5: 32 LSB -----------------------------------------------------------
 XI5p  cb5   code5 vdd  vdd  sg13_lv_pmos w=0.5u   l=0.13u         $ local inverter
 XI5n  cb5   code5 vss  vss  sg13_lv_nmos w=0.3u   l=0.13u         $ small: static level
 XS5   s5    vbp   vdd  vdd  sg13_lv_pmos w={wsrc} l={lsrc} m=32   $ source, 32 units
 XC5   c5    vbpc  s5   vdd  sg13_lv_pmos w={wcas} l={lcas} m=32   $ cascode, at vbpc
-XW5   isum  cb5   c5   vdd  sg13_lv_pmos w={wsw}  l={lsw}  m=32   $ switch, short l
+XW5   isum  cb5   c5   vdd  sg13_lv_pmos w=1u    l=0.13u m=1    $ one switch, small drain
 .ends sn_dac

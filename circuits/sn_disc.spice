@@ -9,17 +9,22 @@
 * fired, a small PMOS source pushes into n3, so the input must fall
 * back by ~0.04 PE more to release (a noisy tail gives one pulse)
 * ---- structure ---------------------------------------------------------------
-* isum -> common gate -> n1: low-Z diode with one unit standing
+* isum -> regulated common gate -> n1: low-Z diode, one unit standing
 * n1 -> 2x cascoded copy -> n3: compared with a replica's 2x copy
 * n3: small clamp holds the rest under the trip
 * n3 -> PMOS trip device -> n4 -> skewed inverter -> outputs
 * every ratio is PMOS unit against PMOS unit (vbp): the vbn and vbp
 * units differ by ~5% at tt (12.2 and 11.6 uA), so no vbn unit sets
 * the trip; vbn only loads the trip device
-* ---- input: common gate ------------------------------------------------------
-* gate at vss: isum at the CG's VSG (0.58 V at tt), 1/gm ~1.0 kohm
+* ---- input: regulated common gate --------------------------------------------
+* isum carries ~0.4 pF (buffer output 0.32 pF): the bare CG's 1/gm
+* (~1 kohm) put a ~0.4 ns pole there and lost current into bo's
+* capacitance; XBa/XRb raise g as isum falls (gain ~2): I_pe 16.4 ->
+* 19.1 uA at tt; isum = vdd - VSG(XBa), 0.65 to 0.71 V
 XMbs  isum  vbp   vdd   vdd  sg13_lv_pmos w=40u   l=1u    ng=5   $ 5 PMOS units, 58 uA
-XMcg  n1    vss   isum  vdd  sg13_lv_pmos w=24u   l=0.13u ng=6   $ moderate inversion, gm 1.0 mS
+XMcg  n1    g     isum  vdd  sg13_lv_pmos w=24u   l=0.13u ng=6   $ moderate inversion, gm 1.0 mS
+XBa   g     isum  vdd   vdd  sg13_lv_pmos w=2u    l=0.13u        $ booster, ~12 uA into XRb
+XRb   g     vss   vss   rsil w=0.5u  l=500u                       $ 7 kohm: g ~0.08 V, pole ~1 GHz
 * ---- local sink: PMOS-referenced ---------------------------------------------
 * 2 PMOS units into a local NMOS diode; 4 copies take 4 units out
 * of n1, so 1 PMOS unit stays in n1 (P/P, no vbn in the balance)
@@ -43,15 +48,17 @@ XMcr  n2r   n1r   vss   vss  sg13_lv_nmos w=8u    l=0.5u  ng=2   $ twin of XMc
 XMccr n3r   isum  n2r   vss  sg13_lv_nmos w=8u    l=0.3u  ng=2   $ twin of XMcc
 XMpd  n3r   n3r   vdd   vdd  sg13_lv_pmos w=8u    l=0.3u  ng=4   $ reference diode, 4 fingers
 * ---- comparing node n3 -------------------------------------------------------
-* sink: 2x (unit + input), source: 2.5x unit (5:4 fingers): the DC
-* trip sits ~6 uA (0.3 PE) under the DAC, set by matched PMOS, so
-* the 1-PE spike has overdrive; at rest the clamp takes the excess
-XMpc  n3    n3r   vdd   vdd  sg13_lv_pmos w=10u   l=0.3u  ng=5   $ 5:4 of XMpd: early trip
-XMk   n3    n3    vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u        $ clamp: n3 rests nearer the trip
+* sink: 2x (unit + input); sources: XMpc (3/8 of XMpd) and the clamp
+* XMk, which still conducts at XMs's trip: together they balance
+* the 2x copy at zero net current into isum (DC trip within 0.3 uA
+* of the DAC at tt and ss_hot, -1.4 uA at ss_cold, +0.9 at ff_cold;
+* hand-run DC sweeps, schematic); the clamp holds n3's rest ~0.15 V
+* under the trip; a wider clamp is faster but needs a smaller XMpc
+XMpc  n3    n3r   vdd   vdd  sg13_lv_pmos w=3u    l=0.3u  ng=4   $ 3/8 of XMpd: zero-current trip
+XMk   n3    n3    vdd   vdd  sg13_lv_pmos w=1.5u  l=0.13u        $ clamp: n3 rests nearer the trip
 * ---- trip device -------------------------------------------------------------
 * XMs trips near n3r: the cascodes hide the small VDS difference;
-* the clamp still conducts at the trip; with XMpc's 5:4 the DC trip
-* is ~6 uA under the DAC at tt (tail ion_ua 8.8 against 15.2 uA)
+* the clamp still conducts at the trip (counted in XMpc's ratio)
 XMs   n4    n3    vdd   vdd  sg13_lv_pmos w=6u    l=0.13u        $ 4 vbn units near n3r
 XMsl  n4    vbn   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=2   $ ~4 NMOS units, ~48 uA: fast n4
 * ---- hysteresis --------------------------------------------------------------
@@ -59,6 +66,16 @@ XMsl  n4    vbn   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=2   $ ~4 NMOS units
 * loop adds gain): at most 0.048 PE (tail bench, extracted, ss_cold A)
 XMh   nh    vbp   vdd   vdd  sg13_lv_pmos w=0.3u  l=1u           $ 0.04 PMOS unit, ~0.4 uA
 XMhs  n3    doutb nh    vdd  sg13_lv_pmos w=0.5u  l=0.13u        $ switch: on while fired
+* ---- re-arm hold-off ---------------------------------------------------------
+* once released, n3 is pulled down by one NMOS unit (~5 uA at isum)
+* for ~7 ns, so range B's noisy tail cannot fire it again (J4); the
+* hysteresis row (slow triangle) reads the release before it acts
+XHc   s     doutb vdd   vdd  sg13_lv_pmos w=1u    l=0.13u        $ charges s while fired
+XHd   s     vbn   vss   vss  sg13_lv_nmos w=0.15u l=10u          $ ~70 nA: s falls slowly
+XCs   vss   s     vss   vss  sg13_lv_nmos w=10u   l=10u          $ ~0.85 pF on s
+XHb   n3    doutb hb    vss  sg13_lv_nmos w=0.5u  l=0.13u        $ on once released
+XHa   hb    s     hi    vss  sg13_lv_nmos w=0.5u  l=0.13u        $ on while s is high
+XHi   hi    vbn   vss   vss  sg13_lv_nmos w=2u    l=1u           $ one NMOS unit, ~10 uA
 * ---- CMOS gain ---------------------------------------------------------------
 * n4 rests near vdd and falls on firing; XI0 trips high (~0.7 V)
 XI0p  n5    n4    vdd   vdd  sg13_lv_pmos w=2u    l=0.13u        $ strong: trips high

@@ -9,6 +9,8 @@
 * idac_ua       DAC current into isum at the deck's code, at rest
 * thr_pe        idac_ua / ipe_ua: the threshold in photoelectrons
 * thr21_pe      thr_pe, printed only at code 21
+* lsb_ipe32     (idac_ua / code) / (ipe_ua / 32): the DAC's LSB over
+*               I_pe/32, 1 when code/32 is the threshold (J2); code > 0
 * iout_ma       |v(outp)-v(outn)| / 100 ohm at rest
 * iout_hi_ma    the same at the fired peak
 * no figure     when its measures fail
@@ -39,7 +41,7 @@ tran 10p 75n
 * ---- gain, threshold and swing -----------------------------------------------
 .include lib/ipe.inc
 .control
-unlet fn_dac fn_vrest fn_vhi idac_ua thr_pe
+unlet fn_dac fn_vrest fn_vhi idac_ua thr_pe lsb_ipe32
 let fn_ta = t0 - 5e-9
 let fn_tb = t0 + 10e-9
 let fn_vd = v(outp) - v(outn)
@@ -56,6 +58,10 @@ if ($fn_h1 = 1) & ($fn_h3 = 1)
     echo "thr_pe = $&thr_pe"
     if codev = 21
       echo "thr21_pe = $&thr_pe"
+    end
+    if codev > 0
+      let lsb_ipe32 = thr_pe*32/codev
+      echo "lsb_ipe32 = $&lsb_ipe32"
     end
   end
 end

@@ -40,6 +40,9 @@ ROWS = [  # name, limit, worst is the largest (True) or the smallest
     ("servo_settle", "<= 50 us", True),
     ("hysteresis", "<= 0.05 PE", True),
     ("tail_one_pulse", "= 1", True),
+    ("tail_seeds_b", "= 1", True),
+    ("thr_transfer", "within 0.1 PE", True),
+    ("thr_transfer_corners", "within 0.1 PE (stretch)", True),
     ("model_delay", "<= 150 ps", True),
     ("logic_bench", "<= 0", True),
     ("logic_reset", "<= 0", True),
@@ -172,6 +175,29 @@ def rows_of(build):
             b = agg(sel(1)) if sel(1) and None not in sel(1) else None
         elif name == "jitter_a_stretch":
             out[name] = (fmt(at(pts, "tt", 0)), "(range A row)", worst(pts, largest))
+            continue
+        elif name == "tail_seeds_b":
+            # one corner and range, eight seeds: farthest from one pulse
+            known = [(abs(v - 1), v, w) for w, v in pts if v is not None]
+            far = max(known)[1:] if known else None
+            out[name] = ("(ss_hot row)", "(range B row)",
+                         f"{fmt(far[0])} ({far[1]})" if far else "no value")
+            continue
+        elif name in ("thr_transfer", "thr_transfer_corners"):
+            # signed error, farthest from zero: per range at tt, and over all
+            def far0(sel):
+                known = [(abs(v), v, w) for w, v in sel if v is not None]
+                return max(known)[1:] if known else None
+            cell = []
+            for r in (0, 1):
+                f = far0([(w, v) for w, v in pts if w.split()[0] == "tt" and f"range_b={r}" in w])
+                cell.append(fmt(f[0]) if f else "no value")
+            f = far0(pts)
+            miss = [w for w, v in pts if v is None]
+            wst = f"{fmt(f[0])} ({f[1]})" if f else "no value"
+            if miss:
+                wst += f"; no value at {len(miss)} point(s)"
+            out[name] = (cell[0], cell[1], wst)
             continue
         elif name == "tail_one_pulse":
             # worst: farthest from one pulse, either way

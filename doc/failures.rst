@@ -525,6 +525,81 @@ pulses. On seed 1 the first pulse ends 18.2 ns after charge arrival and
 the noise on the tail fires again at 20.8 ns for 0.8 ns; the hysteresis
 there is 0.034 PE, and nothing holds the output off after its release.
 
-Fix: open. The hysteresis row stays <= 0.05 PE; a re-arm hold-off after
-release or a band that keeps the noise out (design review J4), held by row
-tail_seeds_b and make tail-seeds.
+Fix: a re-arm hold-off in sn_disc: once released, one NMOS unit pulls n3
+down (~5 uA at isum) for ~10 ns, timed by a 50 fF node that a 2.5 uA sink
+discharges. The first cut timed it with 0.85 pF and ~0.15 uA: it held for
+microseconds, and after the tail bench's slow triangle the 1-PE pulse no
+longer fired (pulses 0 on every seed). With the 50 fF node every seed 0 to
+8 gives one pulse in both ranges at ss_hot (signoff sim, schematic blocks);
+the whole run's figures are in README.md.
+
+Discriminator: the trip at zero net current costs speed
+--------------------------------------------------------
+Cause: the drawn discriminator's static trip sat ~6 uA under the DAC (a
+5:4 reference pair and the clamp XMk conducting at the trip), so the code-21
+threshold was held by its lag (design review H2). With the trip at zero net
+current and the DAC at I_pe/32 (code 21 = 0.656 PE), the 1-PE spike's
+overdrive is 0.34 I_pe (5 to 7 uA), and every discriminator tried needs
+1.6 to 1.9 ns from the buffer's current crossing the DAC's to dout at
+ss_hot, against the plan's 0.8 ns.
+
+Runs: hand-run delay decks with the extracted buffer of the present layout
+and each candidate discriminator as a schematic (1 PE, code 21, range A,
+ss_hot; "tx" is the output's zero crossing after charge arrival, the delay
+row's figure before the discriminator is drawn); DC trips by a slow sweep
+of a sink at isum, less the buffer's own DC error; offsets over 10 to 12
+mismatch seeds at tt (the kit's mismatch models, every block).
+
+1. A main input and a replica of it (same source, common gate and sink),
+   the net current through a MOS resistor into a diode (n1), and a PMOS
+   pair comparing n1 with the replica's node, then a current-mirror
+   amplifier: the DC trip within 0.03 uA of the DAC at all four corners
+   and 0.29 uA sigma up to the pair; but the back end either switched
+   slowly (pair in strong inversion: tx 3.4 ns, 1 PE did not fire at
+   ss_hot with small devices) or, sized for speed by a coordinate search
+   (tx 2.80 ns), had 2.0 uA sigma from its small mirrors. Dropped.
+2. The drawn topology with the clamp's current mirrored by a replica clamp
+   on the reference node and the trip device referenced to the replica's
+   sink: trip within 0.5 uA at tt and ss_hot, but tx 3.8 to 5.0 ns (the
+   diode-loaded n3 swings little and the trip stage has little gain).
+   Dropped.
+3. The drawn topology with the reference pair's ratio set so that XMpc and
+   the clamp together balance the 2x copy at zero net current (XMpc 3/8 of
+   XMpd with a 1.5u clamp): trip +0.2 uA (tt), -0.4 (ss_hot), -1.4
+   (ss_cold), +0.9 (ff_cold); sigma 1.16 uA at tt. The delay follows the
+   offset, not the clamp: at zero offset tx reads 3.0 to 3.2 ns for every
+   clamp from 0.6u to 2u (2.4 ns at -5 uA of offset). Kept, with the
+   regulated common gate below.
+
+A regulated common gate at isum (a PMOS booster from isum to the common
+gate's gate, 7 kohm load, gain ~2): isum's ~0.4 pF (0.32 pF of it the
+buffer's output) had a ~0.4 ns pole behind the bare common gate's 1/gm,
+and part of the signal charged bo's capacitance: I_pe rose from 16.4 to
+19.1 uA at tt, and tx fell by 0.2 to 0.3 ns. isum now sits at vdd less
+the booster's VSG (0.65 to 0.71 V). The DAC's switches went from 63 unit
+copies to one small switch a bit: 90 to 11 fF on isum.
+
+Open: delay, walk and fire_1pe (signoff/pending, figures of the whole run
+in README.md); the discriminator's own sigma is 2.0 uA at tt (~0.10 PE of
+I_pe 19 uA) against the plan's 0.03 PE. Split by device group (the kit's
+per-instance mismatch switch mm_ok=0 on every discriminator device outside
+the group, the other blocks' mismatch removed from the figure by reading
+the buffer's and the DAC's own currents; DC trip, 12 seeds, tt, range A,
+extracted buffer, schematic discriminator; hand-run):
+
+=============================================  ============
+group with mismatch                            sigma (uA)
+=============================================  ============
+input: CG bias, local sink, CGs, booster       0.91
+copies: diodes, 2x copies, cascodes            0.56
+n3 comparison: XMpd, XMpc, clamp XMk           1.26
+trip device, gain, hysteresis, hold-off        1.17
+all                                            1.99
+=============================================  ============
+
+The clamp conducts at the trip, so its mismatch and the trip device's
+(XMk 1.5u x 0.13u, XMs 6u x 0.13u) reach isum through n3's low impedance
+there; the sizes that would match them (0.5u and 0.3u lengths) put five
+times their gate capacitance on n3. A cut without the hold-off and with a
+4u booster read 1.16 uA over the same 12 seeds (every device with
+mismatch); the difference from the kept circuit's 1.99 uA was not traced.

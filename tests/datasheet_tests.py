@@ -119,6 +119,30 @@ def pending_without_reason_fails():
     assert fails(ds.pending, CASES / "pending_noreason")
 
 
+# ---- the thr bench's bisection -------------------------------------------------
+@test
+def thr_bisect_reads_its_run():
+    with tempfile.TemporaryDirectory() as d:
+        for code, val in ((21, 0.7123), (63, 2.05)):
+            f = Path(d) / "spec" / "thr" / f"tt_code_{code}_range_b_1"
+            f.mkdir(parents=True)
+            (f / "run.log").write_text(f"thr_err_pe = 0.05\nthr_pe = {val}\n")
+        assert abs(ds.thr_bisect(Path(d), "tt", 1, 21) - 0.7123) < 1e-9
+        assert abs(ds.thr_bisect(Path(d), "tt", 1, 63) - 2.05) < 1e-9
+        assert fails(ds.thr_bisect, Path(d), "tt", 0, 21)
+
+
+@test
+def thr_bisect_without_figure_is_none():
+    with tempfile.TemporaryDirectory() as d:
+        f = Path(d) / "spec" / "thr" / "ss_cold_code_6_range_b_0"
+        f.mkdir(parents=True)
+        (f / "run.log").write_text("thr.inc: a step whose rest is not low; no figures\n")
+        assert ds.thr_bisect(Path(d), "ss_cold", 0, 6) is None
+        (f / "run.log").unlink()
+        assert fails(ds.thr_bisect, Path(d), "ss_cold", 0, 6)
+
+
 # ---- missing and garbled -------------------------------------------------------
 @test
 def missing_run_fails():

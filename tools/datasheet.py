@@ -436,23 +436,36 @@ def sec_electrical(xv, sv, xdir: Path, stat, run_name: str, sch_name: str) -> li
     return out
 
 
+def thr_bisect(run: Path, corner: str, rng: int, code: int) -> float | None:
+    """The thr bench's threshold (thr_pe) at one corner, range and code:
+    a missing run folder fails, a run that printed none gives None."""
+    folder = run / "spec" / "thr" / f"{corner}_code_{code}_range_b_{rng}"
+    if not folder.is_dir():
+        raise DatasheetError(f"no run folder {folder}")
+    log = rt.log_of(str(folder))
+    if log is None:
+        raise DatasheetError(f"no run log in {folder}")
+    return rt.read_log(log).get("thr_pe")
+
+
 def sec_threshold(xdir: Path, run_name: str) -> list[str]:
     out = title("5. Threshold against code")
-    out += ["The channel's static trip over I_pe against the code, from the model bench's fit at each",
-            f"corner ({run_name}, extracted blocks): (code x LSB - trip offset - rest current) / I_pe.",
-            "It is the fit's static trip, not a bisection of the channel: the decision charge Q_d",
-            "(about 3 fC, 0.015 PE in A) comes on top, and the channel's threshold by bisection is the",
-            "mc bench's: its mean over the 30 samples at code 21 stands in the last column. The gap",
-            "between the two at code 21 is the discriminator's lag (review finding H2). A value at or",
-            "under 0 means the channel rests fired.", ""]
+    out += [f"The channel's threshold by bisection on the sensor's charge (the ``thr`` bench, nominal",
+            f"devices, {run_name}, extracted blocks) at each code, beside the DAC's current over I_pe",
+            "at code 21 (``func``'s ``thr21_pe``, the static figure) and the mc bench's mean over its 30",
+            "samples at code 21. The bisection's excess over the DAC's figure is the charge the",
+            "discriminator needs above its trip (review findings H2, J1). The specification's rows",
+            f"``thr_transfer`` hold it within 0.1 PE of code/32 at tt; signoff: see section 8.", ""]
     rows = []
     for rng, rname in RANGES:
         for c in CORNERS:
-            fit = fit_of(bench_log(xdir, "model", f"{c}_range_b_{rng}"), rng)
-            rows.append([rname, c] + [f(threshold_pe(k, *fit)) for k in CODES]
-                        + [f(mc_mean(xdir, c, rng))])
+            fl = bench_log(xdir, "func", f"{c}_range_b_{rng}")
+            rows.append([rname, c] + [f(thr_bisect(xdir, c, rng, k)) for k in CODES]
+                        + [f(fl.get("thr21_pe")), f(mc_mean(xdir, c, rng))])
     out += table(["range", "corner"] + [f"code {k} (PE)" for k in CODES]
-                 + ["mc mean, code 21 (PE)"], rows, "8 12 14 14 14 14 24")
+                 + ["DAC / I_pe, code 21", "mc mean, code 21"], rows, "8 12 12 12 12 12 16 16")
+    out += ["Code/32 is 0.1875, 0.656, 1.31 and 1.97 PE at codes 6, 21, 42 and 63. The plot adds the",
+            "model fit's static trip over I_pe at every code (lines).", ""]
     out += [".. image:: datasheet_threshold.png", "   :width: 70%", ""]
     return out
 

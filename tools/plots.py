@@ -83,6 +83,8 @@ def draw(run: Path, name: str, out: Path) -> list[Path]:
     dly = {(c, r): delays(run, c, r) for c in ds.CORNERS for r, _ in ds.RANGES}
     mod = {r: model_points(run, "tt", r) for r, _ in ds.RANGES}
     mcm = {(c, r): ds.mc_mean(run, c, r) for c in ds.CORNERS for r, _ in ds.RANGES}
+    bis = {(c, r): [(k, ds.thr_bisect(run, c, r, k)) for k in ds.CODES]
+           for c in ds.CORNERS for r, _ in ds.RANGES}
     foot = f"tools/plots.py, {name}"
     done = []
 
@@ -111,10 +113,16 @@ def draw(run: Path, name: str, out: Path) -> list[Path]:
     for (c, r), m in mcm.items():
         if m is not None:
             ax.plot([21], [m], color=COLORS[c], marker="o" if r == 0 else "s", ms=4, ls="none")
+    for c in ds.CORNERS:
+        for r, _ in ds.RANGES:
+            pts = [(k, v) for k, v in bis[(c, r)] if v is not None]
+            ax.plot([k for k, _ in pts], [v for _, v in pts], color=COLORS[c],
+                    marker="x" if r == 0 else "+", ms=6, ls="none")
     ax.plot([], [], color="0.3", marker="o", ls="none", ms=4, label="mc mean at 21 (A o, B s)")
+    ax.plot([], [], color="0.3", marker="x", ls="none", ms=6, label="thr bisection (A x, B +)")
     ax.set_xlabel("code")
-    ax.set_ylabel("static trip over I_pe (PE)")
-    ax.set_title(f"lines: model fit's static trip; points: mc bisection; extracted\n{foot}",
+    ax.set_ylabel("threshold (PE)")
+    ax.set_title(f"lines: model fit's static trip; points: thr and mc bisections; extracted\n{foot}",
                  fontsize=7)
     ax.legend(fontsize=7, ncol=2)
     ax.grid(alpha=0.3)

@@ -528,3 +528,16 @@ there is 0.034 PE, and nothing holds the output off after its release.
 Fix: open. The hysteresis row stays <= 0.05 PE; a re-arm hold-off after
 release or a band that keeps the noise out (design review J4), held by row
 tail_seeds_b and make tail-seeds.
+
+Discriminator drawn for the regulated input: delay_drawn over 3 ns
+------------------------------------------------------------------
+Cause: with the booster (XBa, XRb), the 3/8 reference ratio and the
+hold-off drawn, ``signoff run signoff/sn_disc.toml`` gives delay_drawn
+3.23 ns at ss_cold range A, 3.14 at ss_hot range A and 3.04 at ss_hot
+range B (schematic: 2.78, 2.80, 2.74 ns). The extracted netlist with its
+wiring capacitors removed gives 2.57 ns at ss_hot range A (the bench's
+deck run by hand), so the wiring costs it, not the drawn junctions.
+Moving the reference pair beside n3's devices and n3 to the first track
+took n3's wiring from 12.8 to 8.3 fF and ss_cold from 3.34 to 3.23 ns.
+
+Fix: open; DRC and LVS are clean.

@@ -169,7 +169,7 @@ timed as hold. Its report reading has tests in `tests/flow_tests.py`.
 `sn_channel in outp outn iref range_b code0 code1 code2 code3 code4 code5 vdd vss`
 
 ## Layout
-`layout/sn_buffer.py` (262.9 x 481.9 um) and `layout/sn_disc.py` (43.3 x 61.9 um) place the
+`layout/sn_buffer.py` (262.9 x 481.9 um) and `layout/sn_disc.py` (46.5 x 76.2 um) place the
 kit's PCells one at a time and wire them on a fixed plan: rows in guard rings, a Metal3 track a
 net, Metal2 straps, short local wiring on the fast nets. The mirror and the PMOS units on vbpf
 are common-centroid rows with dummies, the servo's sensing pair and the discriminator's copies

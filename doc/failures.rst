@@ -536,7 +536,9 @@ hold-off drawn, ``signoff run signoff/sn_disc.toml`` gives delay_drawn
 3.23 ns at ss_cold range A, 3.14 at ss_hot range A and 3.04 at ss_hot
 range B (schematic: 2.78, 2.80, 2.74 ns). The extracted netlist with its
 wiring capacitors removed gives 2.57 ns at ss_hot range A (the bench's
-deck run by hand), so the wiring costs it, not the drawn junctions.
+deck run by hand), so the wiring costs it, not the drawn junctions:
+without the capacitors on n4, n5, doutb and dout it gives 2.80 ns, without
+those on n3 and hb 3.02 ns; the logic chain's wiring is the larger part.
 Moving the reference pair beside n3's devices and n3 to the first track
 took n3's wiring from 12.8 to 8.3 fF and ss_cold from 3.34 to 3.23 ns.
 

@@ -125,7 +125,7 @@ tail-seeds: setup layout
 # only the gmin stepping it saves)
 nodeset: setup layout
 	rm -rf build/ns
-	signoff sim signoff/snitra.toml mc --corner tt,ss_cold --samples 2 --out build/ns
+	-signoff sim signoff/snitra.toml mc --corner tt,ss_cold --samples 2 --out build/ns
 	python3 tools/mk_nodeset.py $(foreach c,tt ss_cold,$(foreach r,0 1,build/ns/spec/mc/$(c)_range_b_$(r)_sample_1))
 
 # corner crossings, once outside CI: each block's shortest bench at

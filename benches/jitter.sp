@@ -28,7 +28,7 @@
 * to trip at that code, over the 1-PE spike's peak of the buffer's
 * current (lib/ipe.inc, as func reads it). A first guess from code 21's
 * sweep (DAC LSB = idac21/21, trip offset idac21 - Itrip21) aims at
-* 0.15 PE; each try sweeps its own code, and one correction follows
+* 0.15 PE; each try sweeps its own code, and two corrections follow
 * ---- volts per PE ------------------------------------------------------------
 * isum's first fast peak (first 4 ns) of a 0.05 PE response at the
 * noise code, over 0.05: small-signal at the operating point of the
@@ -166,6 +166,8 @@ end
 if ($jt_go = 1) & ($jt_ok = 0)
   let jt_code = $jt_codes
   let jt_gap = $jt_gaps
+  set jt_c1s = "$&jt_code"
+  set jt_g1s = "$&jt_gap"
   let jt_step = floor((0.15 - jt_gap)*$jt_ipes/$jt_lsbs + 0.5)
   if jt_step = 0
     let jt_step = 1
@@ -176,6 +178,35 @@ if ($jt_go = 1) & ($jt_ok = 0)
   let jt_code = max(1, min(20, jt_code + jt_step))
   set jt_codes = "$&jt_code"
   set jt_try = 2
+end
+.endc
+.include lib/jitter_try.inc
+* ---- noise code: a second correction, by secant ------------------------------
+* the gap need not move by LSB / I_pe a code (the buffer's and the
+* discriminator's DC errors move with the code): the line through
+* both tries, else one code towards 0.15 PE
+.control
+if ($jt_go = 1) & ($jt_ok = 0)
+  let jt_c1 = $jt_c1s
+  let jt_g1 = $jt_g1s
+  let jt_c2 = $jt_codes
+  let jt_g2 = $jt_gaps
+  let jt_code = jt_c2 + 1
+  if jt_g2 > 0.15
+    let jt_code = jt_c2 - 1
+  end
+  if (jt_g1 > 0) & (jt_g2 > 0) & (abs(jt_g2 - jt_g1) > 1e-6)
+    let jt_code = floor(jt_c2 + (0.15 - jt_g2)*(jt_c2 - jt_c1)/(jt_g2 - jt_g1) + 0.5)
+  end
+  if (jt_code = jt_c1) | (jt_code = jt_c2)
+    let jt_code = jt_c2 + 1
+    if jt_g2 > 0.15
+      let jt_code = jt_c2 - 1
+    end
+  end
+  let jt_code = max(1, min(20, jt_code))
+  set jt_codes = "$&jt_code"
+  set jt_try = 3
 end
 .endc
 .include lib/jitter_try.inc

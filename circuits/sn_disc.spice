@@ -72,7 +72,7 @@ XMhs  n3    doutb nh    vdd  sg13_lv_pmos w=0.5u  l=0.13u        $ switch: on wh
 * hysteresis row (slow triangle) reads the release before it acts
 XHc   s     doutb vdd   vdd  sg13_lv_pmos w=1u    l=0.13u        $ charges s while fired
 XHd   s     vbn   vss   vss  sg13_lv_nmos w=0.5u  l=1u           $ ~2.5 uA: s falls in ~10 ns
-XCs   vss   s     vss   vss  sg13_lv_nmos w=2u    l=3u           $ ~50 fF on s
+XCs   vss   s     vss   vss  sg13_lv_nmos w=10u   l=0.6u         $ ~50 fF on s
 XHb   n3    doutb hb    vss  sg13_lv_nmos w=0.5u  l=0.13u        $ on once released
 XHa   hb    s     hi    vss  sg13_lv_nmos w=0.5u  l=0.13u        $ on while s is high
 XHi   hi    vbn   vss   vss  sg13_lv_nmos w=2u    l=1u           $ one NMOS unit, ~10 uA

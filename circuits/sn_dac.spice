@@ -13,7 +13,7 @@
 * for what the bias delivers (func idac_ua at tt), not for an ideal
 * 10 uA; LSB source w=1.38u l=4u at VSG = vdd - vbp, ~0.60 uA;
 * long l for matching (A_VT / sqrt(W L))
-.param wsrc=1.38u lsrc=4u wcas=1u lcas=1u
+.param wsrc=1.8u lsrc=4u wcas=1u lcas=1u
 * ---- bits --------------------------------------------------------------------
 * each bit: source (vbp) -> cascode (vbpc) -> PMOS switch -> isum
 * the switch is cascoded: its size sets no current, only isum's

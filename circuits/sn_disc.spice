@@ -54,8 +54,8 @@ XMpd  n3r   n3r   vdd   vdd  sg13_lv_pmos w=8u    l=0.3u  ng=4   $ reference dio
 * of the DAC at tt and ss_hot, -1.4 uA at ss_cold, +0.9 at ff_cold;
 * hand-run DC sweeps, schematic); the clamp holds n3's rest ~0.15 V
 * under the trip; a wider clamp is faster but needs a smaller XMpc
-XMpc  n3    n3r   vdd   vdd  sg13_lv_pmos w=3u    l=0.3u  ng=4   $ 3/8 of XMpd: zero-current trip
-XMk   n3    n3    vdd   vdd  sg13_lv_pmos w=1.5u  l=0.13u        $ clamp: n3 rests nearer the trip
+XMpc  n3    n3r   vdd   vdd  sg13_lv_pmos w=3u    l=0.3u  ng=4   $ 3/8 of XMpd, with the clamp
+XMk   n3    n3    vdd   vdd  sg13_lv_pmos w=2.5u  l=0.13u        $ clamp: sets the early trip
 * ---- trip device -------------------------------------------------------------
 * XMs trips near n3r: the cascodes hide the small VDS difference;
 * the clamp still conducts at the trip (counted in XMpc's ratio)

@@ -165,6 +165,20 @@ and `slack_fast_ns` (the worse of setup and hold, recovery and removal included)
 that the clear of the frame flag at `csb`'s rise, which the held word samples on the same edge, is
 timed as hold. Its report reading has tests in `tests/flow_tests.py`.
 
+## Threshold and discriminator
+The DAC sources code x LSB into `isum` with LSB = I_pe/32 at tt (0.60 uA against I_pe 19.1 uA,
+extracted buffer; `func` prints `lsb_ipe32`, the LSB over I_pe/32, at every corner), and the
+discriminator trips at zero net current into `isum`: its static trip sits within 0.5 uA of the
+DAC's current at tt and ss_hot and within 1.5 uA at ss_cold and ff_cold (hand-run DC sweeps,
+schematic discriminator; the model bench's `ioff_ua` is the whole run's figure), so the static
+threshold is the DAC's current alone. Its input is a regulated common gate (a PMOS booster from
+`isum` to the common gate's gate): `isum`'s impedance fell and the buffer delivers more of its
+current to it (I_pe 16.4 -> 19.1 uA at tt). After each release a hold-off pulls the comparing
+node down for ~10 ns, so a noisy tail fires once (`tail_seeds_b`). What it does not yet do is
+fire fast on small overdrive: the threshold by bisection (`thr`) lies above code/32 by the charge
+the discriminator needs, and the 1-PE delay and walk miss their rows at the slow corners
+(signoff/pending; the attempts are in doc/failures.rst).
+
 ## Pinout
 `sn_channel in outp outn iref range_b code0 code1 code2 code3 code4 code5 vdd vss`
 

@@ -3,15 +3,14 @@
 * ==============================================================================
 .subckt sn_dac code0 code1 code2 code3 code4 code5 isum vbp vbpc vdd vss
 * ---- scale -------------------------------------------------------------------
-* LSB = I_pe/32: the discriminator trips at zero net current, so the
-* threshold is the DAC's current alone (code 21 = 0.656 PE at tt);
-* 1.38u gives 0.60 uA at tt against I_pe 19.1 uA (hand-run func,
-* extracted buffer, schematic discriminator); the LSB comes from the
-* fixed bench reference, so its ratio to I_pe moves with the corner
+* the discriminator trips ~5 uA under the DAC current, so the LSB is
+* not I_pe/32: 1.8u (~0.78 uA) puts the channel's code-21 threshold
+* near 0.66 PE at tt; 1.38u (I_pe/32) with a zero-current trip read
+* 0.84 PE (mc mean, whole run of 2fcc198: the discriminator's lag)
 * ---- unit cell ---------------------------------------------------------------
 * a copy of sn_bias's PMOS unit (vbp, vbpc) scaled by geometry, sized
 * for what the bias delivers (func idac_ua at tt), not for an ideal
-* 10 uA; LSB source w=1.38u l=4u at VSG = vdd - vbp, ~0.60 uA;
+* 10 uA; LSB source w=1.8u l=4u at VSG = vdd - vbp, ~0.78 uA;
 * long l for matching (A_VT / sqrt(W L))
 .param wsrc=1.8u lsrc=4u wcas=1u lcas=1u
 * ---- bits --------------------------------------------------------------------

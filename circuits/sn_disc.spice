@@ -49,16 +49,17 @@ XMccr n3r   isum  n2r   vss  sg13_lv_nmos w=8u    l=0.3u  ng=2   $ twin of XMcc
 XMpd  n3r   n3r   vdd   vdd  sg13_lv_pmos w=8u    l=0.3u  ng=4   $ reference diode, 4 fingers
 * ---- comparing node n3 -------------------------------------------------------
 * sink: 2x (unit + input); sources: XMpc (3/8 of XMpd) and the clamp
-* XMk, which still conducts at XMs's trip: together they balance
-* the 2x copy at zero net current into isum (DC trip within 0.3 uA
-* of the DAC at tt and ss_hot, -1.4 uA at ss_cold, +0.9 at ff_cold;
-* hand-run DC sweeps, schematic); the clamp holds n3's rest ~0.15 V
-* under the trip; a wider clamp is faster but needs a smaller XMpc
+* XMk, which conducts at XMs's trip: with the 2.5u clamp the DC trip
+* sits ~5 uA under the DAC at tt (-8 at ss_cold, -4 at ff_cold;
+* hand-run DC sweeps, schematic), which the 1-PE spike's overdrive
+* needs; a 1.5u clamp gave a trip at zero net current and lost 0.6 to
+* 1.6 ns at the slow corners (doc/failures.rst); the clamp holds n3's
+* rest under the trip
 XMpc  n3    n3r   vdd   vdd  sg13_lv_pmos w=3u    l=0.3u  ng=4   $ 3/8 of XMpd, with the clamp
 XMk   n3    n3    vdd   vdd  sg13_lv_pmos w=2.5u  l=0.13u        $ clamp: sets the early trip
 * ---- trip device -------------------------------------------------------------
 * XMs trips near n3r: the cascodes hide the small VDS difference;
-* the clamp still conducts at the trip (counted in XMpc's ratio)
+* the clamp still conducts at the trip (it sets the early trip)
 XMs   n4    n3    vdd   vdd  sg13_lv_pmos w=6u    l=0.13u        $ 4 vbn units near n3r
 XMsl  n4    vbn   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=2   $ ~4 NMOS units, ~48 uA: fast n4
 * ---- hysteresis --------------------------------------------------------------

@@ -433,21 +433,23 @@ the buffer that follows, and stay open until it lands (signoff/pending names the
      - The discriminator takes 1.9 of the 3.35 ns delay at ss_hot (range A, extracted) and most of
        the walk: n3 is a high-impedance node that must swing ~0.3 V on a few uA of overdrive.
      - high
-     - The stage budget is now printed on every delay run: ``t_thr_ns`` (the buffer's current
-       crossing the DAC's) and ``t_dout_ns`` (``dout``'s half swing) beside ``delay_ns``; the model
-       bench fits the discriminator's law (``qd_fc``, ``td0_ns``, ``kd_nsua``). The rebuild of the
-       discriminator for speed at small overdrive is later work on sn_disc.
-     - ``delay`` (``t_thr_ns``, ``t_dout_ns``), ``walk``; ``model`` at every corner.
-     - open (signoff/pending ``delay``, ``walk``): see the run named in README.md.
+     - Three recorded attempts at a faster discriminator (doc/failures.rst: a resistor-and-pair
+       comparator on a replica, a replica-referenced clamp, the drawn topology with its ratio reset):
+       none beat 1.6 ns at ss_hot with the trip at zero net current. Kept: a regulated common gate at
+       ``isum`` (I_pe +16%, ~0.25 ns) and a 2.5u clamp; ``delay_drawn`` met again.
+     - ``delay`` (``t_thr_ns``, ``t_dout_ns``), ``walk``, ``delay_drawn``; ``model`` (``qd_fc``).
+     - open (signoff/pending ``delay``, ``walk``): run named in README.md.
    * - H2
      - The code-21 threshold is held by the discriminator's lag: its static trip sits ~6 uA under
        the DAC, codes 5 and 8 rest fired, and the threshold moves with the pulse's shape and corner.
      - high
-     - The model bench prints the trip under the DAC (``ioff_ua``, 6.0 to 6.5 uA at the four
-       corners) and the model carries it. The DAC at I_pe/32, a trip at zero net current and the
-       threshold-transfer bench ``thr`` are later work on sn_disc and sn_dac.
-     - ``model`` (``ioff_ua``, ``trip_ua``); ``func`` ``thr21_pe`` at every corner.
-     - open (signoff/pending ``spread``, ``fire_1pe``; ``thr`` not built).
+     - Built and run whole: a trip at zero net current (0.2 uA under the DAC at tt) with the LSB at
+       I_pe/32; the channel's threshold then read 0.84 PE at code 21 (mc mean) and 0.05 to 0.39 PE
+       above code/32 (``thr``), and delay, walk, fire_1pe and quiet_0p3pe regressed (doc/failures.rst,
+       commit 2fcc198). Not kept: the trip is ~5 uA under the DAC again. The ``thr`` bench
+       (bisection on the charge, codes 6, 21, 42, 63, both ranges, every corner) prints the transfer.
+     - ``thr`` (rows ``thr_transfer`` at tt, ``thr_transfer_corners`` printed); ``model`` ``ioff_ua``.
+     - open (signoff/pending ``thr_transfer``, ``spread``).
    * - H3
      - Range B's noise at ``isum`` comes largely from the amplifier's PMOS load, the subtraction
        source and the cascode bias (36% of the power besides M2 and the sensor).
@@ -516,17 +518,19 @@ discriminator, the DAC and the buffer. Each stays open until its bench shows it.
      - 1 PE misses at ss_cold on a +2 sigma sample: the margin was checked at ss_hot with too small a
        z (30 samples need 2.93 sigma for 95% that all fire).
      - high
-     - The margin line at ss_cold with z = 2.93 and the whole spread; spread <= 0.05 PE, a trip
-       charge <= 0.5 fC at ss_cold, I_pe within 10% of tt (later work on sn_disc and sn_buffer).
-     - ``mc`` ``fire_1pe`` at ss_cold, both ranges.
-     - open (signoff/pending ``fire_1pe``, ``spread``).
+     - The early trip is now deepest at ss_cold (-8 uA, where I_pe is lowest) and shallowest at
+       ff_cold (-4 uA); the regulated common gate raises I_pe. The 0.5 fC trip charge is not met
+       (``qd_fc`` ~3 fC) and the spread is not 0.05 PE.
+     - ``mc`` ``fire_1pe`` at ss_cold, both ranges (all 60 fire in the hand-run check).
+     - see the run named in README.md; spread open (signoff/pending).
    * - J2
      - Nothing makes the DAC's LSB follow I_pe: DAC over I_pe moved +12.6% at ss_cold.
      - medium
-     - The corner error kept within 10% and counted in J1's margin; code/32 rows at tt
-       (threshold-transfer bench, later work).
-     - ``func`` ``thr21_pe`` at every corner; ``model`` ``dac_lsb_ua`` and ``ipe_a_ua``/``ipe_b_ua``.
-     - open: DAC at code 21 over I_pe is printed at every corner (run named in README.md).
+     - ``func`` prints ``lsb_ipe32`` (the LSB over I_pe/32) at every corner; no tracking circuit is
+       built, and with the regulated common gate I_pe moves more (0.79 of tt at ss_cold), so the
+       corner error is outside 10%; the discriminator's corner-dependent early trip offsets part of it.
+     - ``func`` ``lsb_ipe32``, ``thr21_pe`` at every corner; ``thr_transfer_corners``.
+     - open: corner error printed (run named in README.md).
    * - J3
      - The output mirror's gain mismatch sits outside the servo's loop and outside the spread
        budget (hand estimate 0.054 PE in A).
@@ -538,12 +542,11 @@ discriminator, the DAC and the buffer. Each stays open until its bench shows it.
    * - J4
      - A fast discriminator chatters on range B's noisy tail with 0.05 PE of hysteresis.
      - medium
-     - The tail bench on several seeds in range B at ss_hot, each giving one pulse; a re-arm hold-off
-       or a band that keeps the noise out (later work on sn_disc).
+     - A re-arm hold-off in sn_disc: after each release one NMOS unit pulls n3 down (~5 uA at isum)
+       for ~10 ns; the hysteresis row (slow triangle) reads the release before it acts.
      - ``tail`` ``pulses`` on noise seeds 1 to 8 in range B at ss_hot (row ``tail_seeds_b``);
-       ``make tail-seeds`` on seeds 1 to 60 (``runs/tail-seeds.txt``).
-     - open: with the present discriminator seeds 1, 11, 21 and 39 of 60 give two pulses
-       (``signoff sim`` at commit d00eb1d, extracted buffer and discriminator).
+       ``make tail-seeds`` on seeds 1 to 60 (``runs/tail-seeds.txt``, recorded before the hold-off).
+     - see the run named in README.md (every seed one pulse on the schematic, hand-run).
    * - J5
      - Range B's noise floor (the sensor and M2) sits at 0.072 to 0.078 PE against the project's
        0.07 PE row.

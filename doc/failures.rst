@@ -618,3 +618,26 @@ Moving the reference pair beside n3's devices and n3 to the first track
 took n3's wiring from 12.8 to 8.3 fF and ss_cold from 3.34 to 3.23 ns.
 
 Fix: open; DRC and LVS are clean.
+
+Discriminator at zero net current: the whole run
+-------------------------------------------------
+Cause: the kept-for-speed circuit of the attempts above, with the trip at
+zero net current and the LSB at I_pe/32, was run whole on a clean clone
+(.ci/run, commit 2fcc198, both blocks extracted): delay 2.80 ns at tt,
+3.76 at ss_hot, 4.38 at ss_cold (range A); walk 0.92 at tt, 2.30 at
+ss_cold; mc's code-21 threshold mean 0.84 PE at tt (sigma 0.08), 0.99 at
+ss_cold; fire_1pe missed on 31 of 240 samples (13 at ss_cold, range A);
+quiet_0p3pe failed on one sample (ff_cold, range B, threshold 0.24 PE:
+sigma 0.147 there); thr at tt +0.05 (code 6) to +0.39 PE (code 63); jitter
+248 ps at worst (293 before). The static threshold was the DAC's alone
+(func: DAC over I_pe 0.65 at tt), but the channel's was the lag's again.
+
+Fix: the clamp widened to 2.5u with the same 3/8 reference pair, so the
+trip sits ~5 uA under the DAC at tt (-8 uA at ss_cold, where I_pe is
+lowest, -4 uA at ff_cold), and the DAC's unit back to 1.8u; the regulated
+common gate and the hold-off kept. Hand-run checks before the whole run
+named in README.md: delay 2.94 ns at ss_hot and ss_cold with the
+discriminator as a schematic; sn_disc's delay_drawn met (signoff run
+signoff/sn_disc.toml); mc at ss_cold (60 samples) every sample fires 1 PE
+and none 0.3 PE, spread 0.14 PE. H2 (the threshold held by the lag) stays
+open.

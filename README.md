@@ -166,18 +166,18 @@ that the clear of the frame flag at `csb`'s rise, which the held word samples on
 timed as hold. Its report reading has tests in `tests/flow_tests.py`.
 
 ## Threshold and discriminator
-The DAC sources code x LSB into `isum` with LSB = I_pe/32 at tt (0.60 uA against I_pe 19.1 uA,
-extracted buffer; `func` prints `lsb_ipe32`, the LSB over I_pe/32, at every corner), and the
-discriminator trips at zero net current into `isum`: its static trip sits within 0.5 uA of the
-DAC's current at tt and ss_hot and within 1.5 uA at ss_cold and ff_cold (hand-run DC sweeps,
-schematic discriminator; the model bench's `ioff_ua` is the whole run's figure), so the static
-threshold is the DAC's current alone. Its input is a regulated common gate (a PMOS booster from
-`isum` to the common gate's gate): `isum`'s impedance fell and the buffer delivers more of its
-current to it (I_pe 16.4 -> 19.1 uA at tt). After each release a hold-off pulls the comparing
-node down for ~10 ns, so a noisy tail fires once (`tail_seeds_b`). What it does not yet do is
-fire fast on small overdrive: the threshold by bisection (`thr`) lies above code/32 by the charge
-the discriminator needs, and the 1-PE delay and walk miss their rows at the slow corners
-(signoff/pending; the attempts are in doc/failures.rst).
+The discriminator's input is a regulated common gate (a PMOS booster from `isum` to the common
+gate's gate): `isum`'s impedance fell and the buffer delivers more of its current to it (I_pe
+16.4 -> 19.1 uA at tt). After each release a hold-off pulls the comparing node down for ~10 ns,
+so a noisy tail fires once (`tail_seeds_b`). Its static trip sits ~5 uA under the DAC's current
+(the model bench's `ioff_ua`), and the DAC's unit (1.8u, ~0.78 uA) is set so that the channel's
+code-21 threshold lands near 0.656 PE at tt; `func` prints `lsb_ipe32`, the LSB over I_pe/32, at
+every corner. A discriminator that trips at zero net current, with the LSB at I_pe/32, was built
+and run whole (commit 2fcc198): its threshold by bisection read 0.05 to 0.39 PE above code/32 at
+tt (the charge it needs above its trip), the mc mean at code 21 0.84 PE, delay 4.4 ns and walk
+2.3 ns at ss_cold, 31 of 240 samples missing 1 PE and one sample firing on 0.3 PE at ff_cold; it
+was not kept. The threshold-transfer rows therefore stay open (signoff/pending; the attempts are
+in doc/failures.rst).
 
 ## Pinout
 `sn_channel in outp outn iref range_b code0 code1 code2 code3 code4 code5 vdd vss`

@@ -184,7 +184,8 @@ end
 * ---- noise code: a second correction, by secant ------------------------------
 * the gap need not move by LSB / I_pe a code (the buffer's and the
 * discriminator's DC errors move with the code): the line through
-* both tries, else one code towards 0.15 PE
+* both tries, else one code towards 0.15 PE; midway back towards the
+* first try when the second rests fired
 .control
 if ($jt_go = 1) & ($jt_ok = 0)
   let jt_c1 = $jt_c1s
@@ -197,6 +198,9 @@ if ($jt_go = 1) & ($jt_ok = 0)
   end
   if (jt_g1 > 0) & (jt_g2 > 0) & (abs(jt_g2 - jt_g1) > 1e-6)
     let jt_code = floor(jt_c2 + (0.15 - jt_g2)*(jt_c2 - jt_c1)/(jt_g2 - jt_g1) + 0.5)
+  end
+  if (jt_g1 > 0) & (jt_g2 = 0)
+    let jt_code = floor((jt_c1 + jt_c2)/2 + 0.5)
   end
   if (jt_code = jt_c1) | (jt_code = jt_c2)
     let jt_code = jt_c2 + 1

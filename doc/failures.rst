@@ -641,3 +641,14 @@ discriminator as a schematic; sn_disc's delay_drawn met (signoff run
 signoff/sn_disc.toml); mc at ss_cold (60 samples) every sample fires 1 PE
 and none 0.3 PE, spread 0.14 PE. H2 (the threshold held by the lag) stays
 open.
+
+Whole run of b77765a: regressions
+---------------------------------
+Cause: with the 2.5u clamp's early trip (-4 uA at ff_cold) and the
+discriminator's ~2 uA sigma, one sample a range at ff_cold fires on 0.3 PE
+(quiet_0p3pe, met before this work); the jitter deck's operating point
+fails at tt, range A, at the noise code it tries after one that rests
+fired; the servo bench's transient stops at ff_cold, range B (timestep too
+small at iref). Not traced further.
+
+Fix: open (signoff/pending).

@@ -9,8 +9,8 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 BENCH ?= func
 CORNER ?= tt
 CROSS_CONFIG  := runs/crossings.toml
-CROSS_CORNERS := x_ff_lv_hot x_ff_hv_hot x_ss_bcs_cold x_ff_wcs_cold
-CROSS_RANGED  := rin pm servo delay func
+CROSS_CORNERS := x_ff_lv_hot x_ff_hv_hot x_ff_hv_hot_bcs x_ss_bcs_cold x_ff_wcs_cold
+CROSS_RANGED  := rin pm servo delay func quiet jitter
 CROSS_OUT     := build/signoff/crossings
 export PDK := ihp-sg13g2
 KLAYOUT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz

@@ -25,7 +25,8 @@ from pathlib import Path
 START_MARK = ".. crossings-table-start"
 END_MARK   = ".. crossings-table-end"
 RANGES     = {0: "A", 1: "B"}
-SIDE       = {"func": ["ipe_ua", "idac_ua", "thr21_pe", "iout_ma"]}
+SIDE       = {"func":  ["ipe_ua", "idac_ua", "thr21_pe", "iout_ma"],
+              "quiet": ["irest_ua"]}
 
 # ---- log line patterns -------------------------------------------------------
 HEADER  = re.compile(r"^# crossings: started (\S+) at commit ([0-9a-f]{7,40})"

@@ -59,7 +59,7 @@ reset
 set jt_prev = "$curplot"
 op
 strcmp jt_same $curplot $jt_prev
-if $jt_same = 1
+if $jt_same = 0
   echo "Error: jitter: code 21's operating point failed"
   set jt_go = 0
 end
@@ -227,7 +227,7 @@ if $jt_go = 1
   set jt_prev = "$curplot"
   op
   strcmp jt_same $curplot $jt_prev
-  if $jt_same = 1
+  if $jt_same = 0
     echo "Error: jitter: the operating point at code $jt_codes failed"
     set jt_go = 0
   end
@@ -244,7 +244,7 @@ if $jt_go = 1
   set jt_prev = "$curplot"
   noise v(x1.isum) iac dec 40 1k 2g 1
   strcmp jt_same $curplot $jt_prev
-  if $jt_same = 1
+  if $jt_same = 0
     echo "Error: jitter: the noise analysis at code $jt_codes made no plot"
     set jt_go = 0
   end

@@ -8,12 +8,16 @@
 * supply      vdd*ramp0 at 0, vdd at tramp (ramp0 = 1: flat)
 * pins        static CMOS levels through 1 kohm
 * loads       in: 2 pF pad; outputs: 2 pF each, 100 ohm pair
-* reference   10 uA into iref, 100 Mohm beside it
+* reference   10 uA into iref, 100 Mohm beside it; it ramps with
+*             the supply (a source forcing 10 uA into an unpowered
+*             channel left ss_cold's ramp-start op unsolved); op
+*             guess v(iref) 0.45 V (the input diode's level)
 * twin        sensor twin schk for lib/sensor_check.inc
 * ---- supply, reference and pins ----------------------------------------------
 Vdd     vdd 0 dc {vdd} pwl(0 {vdd*ramp0} {tramp} {vdd})
-Iref    vdd iref 10u
+Iref    vdd iref dc 10u pwl(0 {10u*ramp0} {tramp} 10u)
 Rref    vdd iref 100meg
+.nodeset v(iref)=0.45
 Vrb     rbs 0 {range_b*vdd}
 Rrb     rbs range_b 1k
 Vc0     cs0 0 {vdd*(floor(code/1)-2*floor(code/2))}

@@ -27,7 +27,7 @@ if $jt_run = 1
   set jt_prev = "$curplot"
   op
   strcmp jt_same $curplot $jt_prev
-  if $jt_same = 1
+  if $jt_same = 0
     echo "Error: jitter: the operating point at code $jt_codes failed"
     set jt_go = 0
     set jt_run = 0

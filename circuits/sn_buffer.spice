@@ -8,11 +8,11 @@
 * the servo holds the net DC current from bo to isum at zero: it reads
 * the drop across XRS, so output fingers, cancel sources, subtraction
 * and mirror mismatch all sit inside its loop
-* ---- operating point, tt 1.20 V (channel op, schematic, range A) -----------
-* in 0.33 V, g 0.78 V, x 0.26 V, d1 0.79 V, d 0.44 V, servo s 0.60 V
+* ---- operating point, tt 1.20 V (channel op, schematic, range A) -------------
+* in 0.33 V, g 0.78 V, x 0.26 V, d1 0.79 V, d 0.44 V, servo s 0.84 V
 * M1 0.227 mA, M2 1.80 mA (XMPL 1.37, RL 0.42), fold 0.111 mA,
 * mirror input 16 uA
-* ---- headroom, ss_cold 1.14 V (channel op, schematic, PSP vdsat) -----------
+* ---- headroom, ss_cold 1.14 V (channel op, schematic, PSP vdsat) -------------
 * V(in) = VGS(M2)          0.390 V; sink XMS Vds 0.39, vdsat 0.18: +0.21
 * V(g)  = V(in) + VGS(M1)  0.913 V; d1 0.912 V: M1 Vds 0.52 V
 * XMPL  Vsd 0.227, vdsat 0.206: +21 mV (short of R9's 50 mV)
@@ -21,6 +21,11 @@
 *   bias cell's low-voltage cascode), inside the servo loop
 * XBc1  Vsd 0.125, vdsat 0.179: -54 mV (vc2 bias only)
 * bo 0.662 V, isum 0.657 V: output cascodes saturated
+* trim tail XTT Vds (tl) 0.30 V, vdsat ~0.18 (extracted op, range A)
+* ---- servo trim over corners (extracted op, range A, code 21) ----------------
+* share of the 50 uA tail on the trim side: 0.57 ss_cold, 0.39 tt,
+* 0.35 ff_cold, 0.26 at ff 1.26 V 70 C; s 0.76 to 0.91 V, >= 0.28 V
+* above the sense tail ot; rest current out of isum -0.55 to +0.46 uA
 * ---- noise at isum, ss_hot (block bench, isum held, 1 kHz to 2 GHz) ----------
 * from the cut before M2 1000u and RL 1.0 kohm (M2 750u, RL 1.7 kohm);
 * not rerun on this one: the jitter bench's noise_pe is current
@@ -70,15 +75,25 @@ XCf   vf   vss  cap_cmim w=15u   l=15u                           $ holds vf
 * ---- subtraction at d1, fold into d ------------------------------------------
 XMPS  d1   vbpf vdd  vdd sg13_lv_pmos w=240u  l=1u    ng=30      $ 30 units, low gm
 XMF   d    vf   d1   vdd sg13_lv_pmos w=40u   l=0.13u ng=4       $ fold: d1 ~0.6 kohm
-XMX   d    vbnf vss  vss sg13_lv_nmos w=24u   l=1u    ng=12      $ 12 units: trim centred
+XMX   d    vbnf vss  vss sg13_lv_nmos w=24u   l=1u    ng=12      $ 12 units: trim mid-range
 * ---- baseline servo trim -----------------------------------------------------
 * s falls when the mirror rests too high: less trim into d
+* a degenerated pair steers a fixed tail: trim 0 to 50 uA at any
+* corner, s near na (the sense mirror's level) at each one; MIM
+* integrator: a MOS cap's gate current loaded s (doc/failures.rst)
 XRSVa s    sgm  vss  rsil w=0.5u  l=7u                           $ ~200 ohm in two: loop break
 XRSVb sgm  sg   vss  rsil w=0.5u  l=7u                           $ two as drawn: servo twin
-XMT   y    sg   st   vss sg13_lv_nmos w=4u    l=1u    ng=2       $ trim device
-XRT   st   vss  vss  rsil w=0.5u  l=500u                         $ 7 kohm: range 0-80 uA
+XMT   y    sg   st   vss sg13_lv_nmos w=32u   l=1u    ng=8       $ pair, trim side; wide: low VGS
+XMTr  vdd  vref str  vss sg13_lv_nmos w=32u   l=1u    ng=8       $ pair, reference side
+XRT   st   tl   vss  rsil w=0.5u  l=321u                         $ 4.5 kohm: servo gain
+XRTr  str  tl   vss  rsil w=0.5u  l=321u                         $ 4.5 kohm
+XTT   tl   vbnf vss  vss sg13_lv_nmos w=10u   l=1u    ng=5       $ 5 units, 50 uA: trim range
 XMTy  y    y    vdd  vdd sg13_lv_pmos w=16u   l=1u    ng=2       $ mirror diode
 XMTd  d    y    vdd  vdd sg13_lv_pmos w=32u   l=1u    ng=4       $ x2 into d
+* ---- pair reference: a low-density replica of XOpa ---------------------------
+XRp   vref vref vdd  vdd sg13_lv_pmos w=64u   l=2u    ng=4       $ ~1/8 XOpa's density: na + ~0.07 V
+XRn   vref vbnf vss  vss sg13_lv_nmos w=1u    l=20u              $ ~0.25 uA
+XCr   vref vss  cap_cmim w=36u   l=36u                           $ 2 pF: supply noise off vref
 * ---- mirror input and shaping ------------------------------------------------
 * wide: the mirror's own poles set the band (rest gm at d, gate C on go)
 XMD   d    d    vss  vss sg13_lv_nmos w=2.5u  l=0.25u ng=5       $ 5 fingers, 16 uA
@@ -111,6 +126,7 @@ XOa   na   bo   ot   vss sg13_lv_nmos w=2u    l=2u               $ pair: bo side
 XOb   s    isum ot   vss sg13_lv_nmos w=2u    l=2u               $ pair: isum side
 XOpa  na   na   vdd  vdd sg13_lv_pmos w=2u    l=2u               $ mirror diode
 XOpb  s    na   vdd  vdd sg13_lv_pmos w=2u    l=2u               $ mirror out
-XOt   ot   vbnf vss  vss sg13_lv_nmos w=1u    l=20u              $ tail, ~0.3 uA: slow
-XCS   vss  s    vss  vss sg13_lv_nmos w=160u  l=16u   ng=4       $ ~40 pF integrator
+XOt   ot   vbnf vss  vss sg13_lv_nmos w=0.5u  l=20u              $ tail, ~0.12 uA: slow
+XCSa  s    vss  cap_cmim w=67.5u l=60u                          $ 12 pF integrator in two (MIM.g);
+XCSb  s    vss  cap_cmim w=67.5u l=60u                          $ MIM: no gate leak at s
 .ends sn_buffer

@@ -45,7 +45,11 @@ MOS = {
     "XMPS":  ("p", "d1",   "vbpf",    "vdd",  240.0, 1.0,   30),
     "XMF":   ("p", "d",    "vf",      "d1",   40.0,  0.13,  4),
     "XMX":   ("n", "d",    "vbnf",    "vss",  24.0,  1.0,   12),
-    "XMT":   ("n", "y",    "sg",      "st",   4.0,   1.0,   2),
+    "XMT":   ("n", "y",    "sg",      "st",   32.0,  1.0,   8),
+    "XMTr":  ("n", "vdd",  "vref",    "str",  32.0,  1.0,   8),
+    "XTT":   ("n", "tl",   "vbnf",    "vss",  10.0,  1.0,   5),
+    "XRp":   ("p", "vref", "vref",    "vdd",  64.0,  2.0,   4),
+    "XRn":   ("n", "vref", "vbnf",    "vss",  1.0,   20.0,  1),
     "XMTy":  ("p", "y",    "y",       "vdd",  16.0,  1.0,   2),
     "XMTd":  ("p", "d",    "y",       "vdd",  32.0,  1.0,   4),
     "XMD":   ("n", "d",    "d",       "vss",  2.5,   0.25,  5),
@@ -67,8 +71,7 @@ MOS = {
     "XOb":   ("n", "s",    "isum",    "ot",   2.0,   2.0,   1),
     "XOpa":  ("p", "na",   "na",      "vdd",  2.0,   2.0,   1),
     "XOpb":  ("p", "s",    "na",      "vdd",  2.0,   2.0,   1),
-    "XOt":   ("n", "ot",   "vbnf",    "vss",  1.0,   20.0,  1),
-    "XCS":   ("n", "vss",  "s",       "vss",  160.0, 16.0,  4),
+    "XOt":   ("n", "ot",   "vbnf",    "vss",  0.5,   20.0,  1),
 }
 # name     a      b      w(um) l(um)   segments
 RSIL = {
@@ -76,7 +79,8 @@ RSIL = {
     "XRG":   ("g",    "g1",   2.0,  28.0,   2),
     "XFl":   ("vpl0", "vpl",  0.5,  1430.0, 26),
     "XRSV":  ("s",    "sg",   0.5,  14.0,   2),
-    "XRT":   ("st",   "vss",  0.5,  500.0,  10),
+    "XRT":   ("st",   "tl",   0.5,  321.0,  6),
+    "XRTr":  ("str",  "tl",   0.5,  321.0,  6),
     "XRSH":  ("d",    "go",   0.5,  7.0,    2),
     "XRS":   ("bo",   "isum", 0.5,  714.0,  14),
 }
@@ -85,6 +89,9 @@ CMIM = {
     "XCc2":  ("vc2",  "vss",  15.0, 15.0),
     "XCf":   ("vf",   "vss",  15.0, 15.0),
     "XCBY":  ("bo",   "isum", 73.0, 73.0),
+    "XCSa":  ("s",    "vss",  67.5, 60.0),
+    "XCSb":  ("s",    "vss",  67.5, 60.0),
+    "XCr":   ("vref", "vss",  36.0, 36.0),
 }
 PORTS = "in isum range_b vbn vbnc vbp vbpc vdd vss".split()
 INNER = "g g1 s sg d go bo".split()
@@ -124,14 +131,15 @@ DUM_P  = dummy("XOpa")                           # servo mirror
 # ---- floorplan: rows bottom to top -------------------------------------------
 ROWS = [
     # -- slow: gate-line capacitors, slow resistors, local biases
-    ("n", [("XCn", 4), ("XCn", 4), "tap", ("XCS", 1), "tap", ("XCS", 1), "tap"]),
-    ("n", [("XCn", 4), ("XCn", 4), "tap", ("XCS", 1), "tap", ("XCS", 1), "tap"]),
+    ("n", [("XCn", 4), ("XCn", 4), "tap"]),
+    ("n", [("XCn", 4), ("XCn", 4), "tap"]),
     ("p", [("XCp", 4), ("XCp", 4), ("XCl", 2)]),
     ("p", [("XCp", 4), ("XCp", 4), ("XCl", 2)]),
-    ("r", ["XFl", "XRT", "XRSV", "XCc2", "XCf"]),
-    ("n", ["XBl1", "XMT", "XOt", "XMRn", "XTn", "XBc2", "XBc3", "XBr2",
+    ("r", ["XCr", "XCSa", "XCSb"]),
+    ("r", ["XFl", "XRT", "XRTr", "XRSV", "XCc2", "XCf"]),
+    ("n", ["XBl1", "XTT", "XMT", "XMTr", "XRn", "XOt", "XMRn", "XTn", "XBc2", "XBc3", "XBr2",
            "XBr3", "XBf2", "XFn", "XFpn"]),
-    ("p", ["XMTy", "XBl2", "XBc1", "XBr1", "XBf1", "XFp", "XMRp", "XTp",
+    ("p", ["XMTy", "XRp", "XBl2", "XBc1", "XBr1", "XBf1", "XFp", "XMRp", "XTp",
            "XTu", DUM_P, ("XOpa", 1), ("XOpb", 1), DUM_P]),
     # -- signal path: subtraction, input, mirror, loads, output
     ("p", [DUM_S] + SUBTR + [DUM_S]),

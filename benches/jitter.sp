@@ -17,8 +17,8 @@
 *               prints an Error line (the run is void)
 * ---- the trip: a slow DC sweep, not dout's edge ------------------------------
 * Itr sinks a current out of isum, swept 0 to 20 uA in 0.1 uA steps
-* (0.005 PE) from rest; the trip is where dout passes vdd/2 on the
-* resting branch (jitter_trip.inc). This is the static threshold the
+* (0.005 PE) from rest; the trip is where dout leaves the resting
+* branch, above vdd/1000 (jitter_trip.inc). This is the static threshold the
 * noise is compared against; dout's edge in the transient comes one
 * discriminator delay (~0.8 ns) later, past the spike's peak, so the
 * isum voltage there is not the trip. The servo does not see Itr: it

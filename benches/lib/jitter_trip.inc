@@ -9,9 +9,13 @@
 *            v(x1.dout)      the discriminator's output
 *            current plot    finished DC sweep of the sink from 0 up
 * rest       dout below vddc/10 at the sweep's first point
-* trip       first point with dout above vddc/2; the sink current and
+* trip       first point with dout above vddc/1000; the sink current and
 *            isum's voltage interpolated on dout between that point and
-*            the one before it
+*            the one before it: on the resting branch dout sits at
+*            microvolts, and past the branch's end a DC sweep may land on
+*            an unstable middle branch (dout ~10 mV, the hold-off half
+*            on) that never reaches vddc/2 (jitter, ff_cold and ff 1.26 V
+*            70 C: a trip read 4 to 6 uA late)
 * leaves     jt_itrip        sink current at the trip (A)
 *            jt_vtrip        isum's voltage at the trip (V)
 *            jt_vrest        isum's voltage at the first point (V)
@@ -40,7 +44,7 @@ if $jt_tr_go = 1
   let jt_tr_d = v(x1.dout)
   let jt_tr_v = v(x1.isum)
   let jt_tr_n = length(jt_tr_s)
-  let jt_tr_vh = vddc/2
+  let jt_tr_vh = vddc/1000
   if jt_tr_n < 3
     echo "jitter_trip.inc: fewer than three sweep points; no trip"
     set jt_tr_go = 0
@@ -59,7 +63,7 @@ if $jt_tr_go = 1
     set jt_tr_go = 0
   end
 end
-* ---- first point over vddc/2 -------------------------------------------------
+* ---- first point over vddc/1000 ----------------------------------------------
 if $jt_tr_go = 1
   let jt_tr_k = 1
   while jt_tr_k < jt_tr_n

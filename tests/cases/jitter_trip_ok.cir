@@ -2,9 +2,9 @@
 * jitter_trip_ok -- a known trip at 7.5 uA, isum 592.5 mV
 * ==============================================================================
 * ---- waveform ----------------------------------------------------------------
-* isum = 0.6 V - 1 kohm x the sink; dout a steep ramp through vddc/2 at
-* isum 592.5 mV (7.5 uA): interpolation is exact; 3.75 uA or 15 uA would
-* read a factor of 2, a falling sink another trip
+* isum = 0.6 V - 1 kohm x the sink; dout a steep ramp through vddc/1000
+* at isum 592.5 mV (7.5 uA): interpolation is exact; 3.75 uA or 15 uA
+* would read a factor of 2, a falling sink another trip
 * ---- expected ----------------------------------------------------------------
 * expect: itrip_ua = 7.5 +- 0.01
 * expect: vtrip_mv = 592.5 +- 0.01
@@ -15,7 +15,7 @@ Vref    ref 0 0.6
 Rs      ref x1.isum 1k
 Itr x1.isum ntr dc 0
 Vtr     ntr 0 0
-Bd      x1.dout 0 V = max(0, min(1.2, (0.5925 - V(x1.isum))*1200 + 0.6))
+Bd      x1.dout 0 V = max(0, min(1.2, (0.5925 - V(x1.isum))*1200 + 0.0012))
 * ---- run ---------------------------------------------------------------------
 .control
 set num_threads=1

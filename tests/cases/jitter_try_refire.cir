@@ -18,7 +18,7 @@ Vref    ref 0 0.6
 Rs      ref x1.isum 1k
 Itr     x1.isum ntr dc 0
 Vtr     ntr 0 0
-Bd      x1.dout 0 V = max(0, min(1.2, ((0.6 - (code - 8)*1e-3) - V(x1.isum))*1e5 + 0.6))
+Bd      x1.dout 0 V = max(0, min(1.2, ((0.6 - (code - 8)*1e-3) - V(x1.isum))*1e5 + 0.0012))
 * ---- run ---------------------------------------------------------------------
 .control
 set num_threads=1

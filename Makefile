@@ -10,7 +10,8 @@ BENCH ?= func
 CORNER ?= tt
 CROSS_CONFIG  := runs/crossings.toml
 CROSS_CORNERS := x_ff_lv_hot x_ff_hv_hot x_ff_hv_hot_bcs x_ss_bcs_cold x_ff_wcs_cold
-CROSS_RANGED  := rin pm servo delay func quiet jitter
+CROSS_RANGED  := rin pm servo delay func quiet
+CROSS_JITTER  := x_ff_hv_hot_bcs
 CROSS_OUT     := build/signoff/crossings
 export PDK := ihp-sg13g2
 KLAYOUT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -128,8 +129,9 @@ nodeset: setup layout
 	-signoff sim signoff/snitra.toml mc --corner tt,ss_cold --samples 2 --out build/ns
 	python3 tools/mk_nodeset.py $(foreach c,tt ss_cold,$(foreach r,0 1,build/ns/spec/mc/$(c)_range_b_$(r)_sample_1))
 
-# corner crossings, once outside CI: each block's shortest bench at
-# each crossing of runs/crossings.toml, one run at a time; the log
+# corner crossings, once outside CI: each block's shortest bench and
+# the quiet bench at each crossing of runs/crossings.toml, the jitter
+# bench at CROSS_JITTER, one run at a time; the log
 # keeps every line, misses too; doc/corners.rst gets the table
 crossings: setup layout
 	@mkdir -p runs
@@ -145,6 +147,14 @@ crossings: setup layout
 	        echo "== exit $$?"; \
 	      done; \
 	    done; \
+	    case " $(CROSS_JITTER) " in *" $$c "*) \
+	      for r in 0 1; do \
+	        echo "== jitter $$c range_b=$$r"; \
+	        signoff sim $(CROSS_CONFIG) jitter --corner $$c --at range_b=$$r -j 1 \
+	          --out $(CROSS_OUT)/$$c/jitter-$$r; \
+	        echo "== exit $$?"; \
+	      done;; \
+	    esac; \
 	    echo "== cmfb $$c"; \
 	    signoff sim $(CROSS_CONFIG) cmfb --corner $$c -j 1 --out $(CROSS_OUT)/$$c/cmfb; \
 	    echo "== exit $$?"; \

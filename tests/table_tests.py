@@ -4,8 +4,9 @@
 # ==============================================================================
 """Runs tools/crossings_table.py on the logs in tests/cases/crossings/.
 
-Each case is a folder NAME/ holding crossings.log and expect.txt; all cases
-share tests/cases/crossings/crossings.toml.  expect.txt lines:
+Each case is a folder NAME/ holding crossings.log and expect.txt; a case
+reads tests/cases/crossings/crossings.toml unless its folder holds its own
+crossings.toml.  expect.txt lines:
 
     exit N          the tool's exit code
     line: TEXT      a table line, words as written (spaces folded)
@@ -57,12 +58,15 @@ def run_case(folder: Path) -> list[str]:
             reasons.append(f"unreadable expect line '{line}'")
     if exit_want is None:
         reasons.append("expect.txt has no exit line")
+    config = folder / "crossings.toml"
+    if not config.is_file():
+        config = CONFIG
     with tempfile.TemporaryDirectory(prefix="snitra-table-") as tmp:
         doc = Path(tmp) / "corners.rst"
         doc.write_text(DOC)
         proc = subprocess.run(
             [sys.executable, str(TOOL), str(folder / "crossings.log"),
-             "--config", str(CONFIG), "--doc", str(doc)],
+             "--config", str(config), "--doc", str(doc)],
             capture_output=True, text=True, timeout=60)
         written = doc.read_text()
     out = proc.stdout + proc.stderr

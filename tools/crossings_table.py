@@ -44,11 +44,12 @@ NUMBER  = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 # ---- records -----------------------------------------------------------------
 @dataclass
 class Row:
-    name:   str
-    bench:  str
-    figure: str
-    limit:  str
-    ranges: list
+    name:    str
+    bench:   str
+    figure:  str
+    limit:   str
+    ranges:  list
+    corners: list | None = None          # the row's corners; None: all
 
 
 @dataclass
@@ -77,7 +78,10 @@ def read_config(path: Path):
             parts.append(f"<= {s['max']:g}{unit}")
         rb = s.get("at", {}).get("range_b")
         ranges = [None] if rb is None else (rb if isinstance(rb, list) else [rb])
-        rows.append(Row(s["name"], bench, fig, ", ".join(parts), ranges))
+        only = s.get("corners")
+        if only is not None and not set(only) <= set(corners):
+            raise SystemExit(f"crossings_table: {path}: row {s['name']} names a corner it does not hold")
+        rows.append(Row(s["name"], bench, fig, ", ".join(parts), ranges, only))
     if not corners or not rows:
         raise SystemExit(f"crossings_table: {path} has no [[corner]] or no [[spec]]")
     return corners, benches, rows
@@ -90,7 +94,7 @@ def expected(corners, benches, rows):
     for c in corners:
         for rng in (None, 0, 1):
             for r in rows:
-                if rng in r.ranges:
+                if rng in r.ranges and (r.corners is None or c in r.corners):
                     out[(c, rng, r.name)] = (r.limit, r.bench)
             for bench, figs in SIDE.items():
                 if bench not in benches:

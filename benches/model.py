@@ -21,6 +21,11 @@ $SIGNOFF_NETLIST:
 then model/sn_channel.sv in Icarus with the fitted parameters at 1 and 4 PE;
 prints every fitted parameter and delay_err_ps, the larger difference.
 
+At the corner that the committed model/sn_channel_params.svh names (its
+'corner X,' source line), the model is also compiled as a user compiles it
+(-I model, the default parameter file) and compared with the same
+transistor delays: committed_1pe_ns, committed_4pe_ns, committed_err_ps.
+
 A simulation that fails, a measure that is missing or a fit that cannot be
 made exits non-zero with a line saying why (a check that can't run fails).
 """
@@ -40,6 +45,8 @@ from pathlib import Path
 ROOT        = Path(__file__).resolve().parent.parent
 MODEL_SV    = ROOT / "model" / "sn_channel.sv"
 MODEL_TB    = ROOT / "model" / "sn_channel_tb.sv"
+MODEL_DIR   = ROOT / "model"
+COMMITTED   = MODEL_DIR / "sn_channel_params.svh"
 TOP_SPICE   = ROOT / "circuits" / "sn_channel.spice"
 SENSOR_INC  = ROOT / "benches" / "sensor.inc"
 CHANNEL_INC = ROOT / "benches" / "lib" / "channel.inc"
@@ -591,25 +598,46 @@ def parse_model_out(text: str, pes: tuple[float, ...]) -> dict[float, float]:
     return got
 
 
-def run_model(folder: Path, params: Path, range_b: int, code: int,
+def run_model(folder: Path, params: Path | None, range_b: int, code: int,
               pes: tuple[float, float]) -> dict[float, float]:
-    sim = folder / "sn_channel_tb.vvp"
+    """The model in Icarus: with the parameter file given, or (None) as a
+    user compiles it, -I model and the default sn_channel_params.svh."""
+    tag = "committed" if params is None else "fit"
+    sim = folder / f"sn_channel_tb_{tag}.vvp"
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on this machine")
-    comp = subprocess.run(["iverilog", "-g2012", f'-DSN_PARAMS="{params}"',
+    pick = [f"-I{MODEL_DIR}"] if params is None else [f'-DSN_PARAMS="{params}"']
+    comp = subprocess.run(["iverilog", "-g2012", *pick,
                            "-o", str(sim), str(MODEL_SV), str(MODEL_TB)],
                           capture_output=True, text=True, timeout=300)
-    (folder / "iverilog.log").write_text(comp.stdout + comp.stderr)
+    (folder / f"iverilog_{tag}.log").write_text(comp.stdout + comp.stderr)
     if comp.returncode != 0:
         raise BenchError(f"iverilog failed: {(comp.stdout + comp.stderr).strip()[:400]}")
     run = subprocess.run(["vvp", "-n", str(sim), f"+range_b={range_b}", f"+code={code}",
                           f"+pe1={pes[0]:g}", f"+pe2={pes[1]:g}"],
                          capture_output=True, text=True, timeout=600)
-    (folder / "vvp.log").write_text(run.stdout + run.stderr)
+    (folder / f"vvp_{tag}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"vvp exited {run.returncode}: {(run.stdout + run.stderr).strip()[-400:]}")
     return parse_model_out(run.stdout, pes)
+
+
+COMMITTED_SOURCE = re.compile(r"^//\s*corner (\S+), ", re.MULTILINE)
+
+
+def committed_corner(path: Path) -> str:
+    """The corner that a committed parameter file was generated at, from its
+    source line ('// corner tt, range A's run; ...'); none or two fail."""
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise BenchError(f"cannot read {path}: {exc}") from exc
+    found = COMMITTED_SOURCE.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"{path.name}: expected one '// corner X, ...' source line, "
+                         f"found {len(found)}")
+    return found[0]
 
 
 def delay_error(chan: dict[float, float], mod: dict[float, float],
@@ -799,6 +827,17 @@ def bench() -> None:
         say(f"chan_{tag}_ns", chan[pe] * 1e9)
         say(f"model_{tag}_ns", mod[pe] * 1e9)
     say("delay_err_ps", delay_error(chan, mod, PE_CHANNEL) * 1e12)
+
+    # ---- the committed parameter file, at its own corner ------------------------
+    made_at = committed_corner(COMMITTED)
+    if made_at != corner:
+        print(f"model bench: {COMMITTED.name} was generated at {made_at};"
+              f" not compared at {corner}", flush=True)
+        return
+    com = run_model(folder, None, rng, CODE, PE_CHANNEL)
+    for pe in PE_CHANNEL:
+        say(f"committed_{pe:g}pe_ns", com[pe] * 1e9)
+    say("committed_err_ps", delay_error(chan, com, PE_CHANNEL) * 1e12)
 
 
 def main() -> int:

@@ -21,13 +21,14 @@
 *   bias cell's low-voltage cascode), inside the servo loop
 * XBc1  Vsd 0.125, vdsat 0.179: -54 mV (vc2 bias only)
 * bo 0.662 V, isum 0.657 V: output cascodes saturated
-* trim tail XTT Vds (tl) 0.28 V, vdsat ~0.18 (extracted op, range A)
+* trim tail XTT Vds (tl) 0.27 V, vdsat ~0.18 (extracted op, range A)
 * ---- servo trim over corners (extracted op, range A, code 21) ----------------
-* share of the 50 uA tail on the trim side: 0.57 ss_cold, 0.38 tt,
-* 0.34 ff_cold, 0.25 at ff 1.26 V 70 C; s 0.73 to 0.87 V, >= 0.30 V
-* above the sense tail ot; rest current out of isum -0.19 to +0.55 uA
-* ss_cold, range B, 30 mismatch samples (op): XMT's Vds >= 0.13 V, s
-* 0.67 to 0.85 V, rest current -0.99 to +0.37 uA
+* share of the 50 uA tail on the trim side: 0.58 ss_cold, 0.39 tt,
+* 0.35 ff_cold, 0.26 at ff 1.26 V 70 C; s 0.70 to 0.85 V, >= 0.29 V
+* above the sense tail ot; rest current out of isum -0.06 to +0.61 uA
+* 30 mismatch samples (op, range B): XMT's Vds >= 0.13 V and XTT's
+* >= 0.24 V at ss_cold; s >= ot + 0.20 V at ff 1.26 V 70 C; rest
+* current -0.59 to +1.53 uA over both
 * ---- noise at isum, ss_hot (block bench, isum held, 1 kHz to 2 GHz) ----------
 * from the cut before M2 1000u and RL 1.0 kohm (M2 750u, RL 1.7 kohm);
 * not rerun on this one: the jitter bench's noise_pe is current
@@ -87,13 +88,13 @@ XRSVa s    sgm  vss  rsil w=0.5u  l=7u                           $ ~200 ohm in t
 XRSVb sgm  sg   vss  rsil w=0.5u  l=7u                           $ two as drawn: servo twin
 XMT   y    sg   st   vss sg13_lv_nmos w=32u   l=1u    ng=8       $ pair, trim side; wide: low VGS
 XMTr  vdd  vref str  vss sg13_lv_nmos w=32u   l=1u    ng=8       $ pair, reference side
-XRT   st   tl   vss  rsil w=0.5u  l=178u                         $ 2.5 kohm: servo gain
-XRTr  str  tl   vss  rsil w=0.5u  l=178u                         $ 2.5 kohm
+XRT   st   tl   vss  rsil w=0.5u  l=143u                         $ 2 kohm: servo gain, XMT Vds
+XRTr  str  tl   vss  rsil w=0.5u  l=143u                         $ 2 kohm
 XTT   tl   vbnf vss  vss sg13_lv_nmos w=10u   l=1u    ng=5       $ 5 units, 50 uA: trim range
-XMTy  y    y    vdd  vdd sg13_lv_pmos w=16u   l=0.5u  ng=2       $ mirror diode; short: y high
-XMTd  d    y    vdd  vdd sg13_lv_pmos w=32u   l=0.5u  ng=4       $ x2 into d; width as drawn
+XMTy  y    y    vdd  vdd sg13_lv_pmos w=16u   l=1u    ng=2       $ mirror diode
+XMTd  d    y    vdd  vdd sg13_lv_pmos w=32u   l=1u    ng=4       $ x2 into d; long: ro >> 1/gm at d
 * ---- pair reference: a low-density replica of XOpa ---------------------------
-XRp   vref vref vdd  vdd sg13_lv_pmos w=8u    l=2u    ng=2       $ XOpa's density: vref ~ na
+XRp   vref vref vdd  vdd sg13_lv_pmos w=4u    l=2u               $ twice XOpa's density: vref ~ na - 0.02 V
 XRn   vref vbnf vss  vss sg13_lv_nmos w=1u    l=20u              $ ~0.25 uA
 XCr   vref vss  cap_cmim w=36u   l=36u                           $ 2 pF: supply noise off vref
 * ---- mirror input and shaping ------------------------------------------------

@@ -48,10 +48,10 @@ MOS = {
     "XMT":   ("n", "y",    "sg",      "st",   32.0,  1.0,   8),
     "XMTr":  ("n", "vdd",  "vref",    "str",  32.0,  1.0,   8),
     "XTT":   ("n", "tl",   "vbnf",    "vss",  10.0,  1.0,   5),
-    "XRp":   ("p", "vref", "vref",    "vdd",  8.0,   2.0,   2),
+    "XRp":   ("p", "vref", "vref",    "vdd",  4.0,   2.0,   1),
     "XRn":   ("n", "vref", "vbnf",    "vss",  1.0,   20.0,  1),
-    "XMTy":  ("p", "y",    "y",       "vdd",  16.0,  0.5,   2),
-    "XMTd":  ("p", "d",    "y",       "vdd",  32.0,  0.5,   4),
+    "XMTy":  ("p", "y",    "y",       "vdd",  16.0,  1.0,   2),
+    "XMTd":  ("p", "d",    "y",       "vdd",  32.0,  1.0,   4),
     "XMD":   ("n", "d",    "d",       "vss",  2.5,   0.25,  5),
     "XMOA":  ("n", "oa",   "go",      "vss",  5.0,   0.25,  10),
     "XMOAc": ("n", "bo",   "vbnc",    "oa",   20.0,  0.5,   10),
@@ -79,8 +79,8 @@ RSIL = {
     "XRG":   ("g",    "g1",   2.0,  28.0,   2),
     "XFl":   ("vpl0", "vpl",  0.5,  1430.0, 26),
     "XRSV":  ("s",    "sg",   0.5,  14.0,   2),
-    "XRT":   ("st",   "tl",   0.5,  178.0,  4),
-    "XRTr":  ("str",  "tl",   0.5,  178.0,  4),
+    "XRT":   ("st",   "tl",   0.5,  143.0,  4),
+    "XRTr":  ("str",  "tl",   0.5,  143.0,  4),
     "XRSH":  ("d",    "go",   0.5,  7.0,    2),
     "XRS":   ("bo",   "isum", 0.5,  714.0,  14),
 }
@@ -268,6 +268,8 @@ def tap_item(kind, h, net):
 
 
 def rsil_item(w, l, nseg, a, b):
+    # both ends at the top: an even count of serial segments
+    assert nseg % 2 == 0, f"rsil of {l}u in {nseg} segments: the ends must share a side"
     seg = round(l / nseg / 0.005) * 0.005     # 5 nm grid
     sp = w + 1.0
 

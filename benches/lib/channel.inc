@@ -7,7 +7,8 @@
 *             Xsens in hvn sn_sensor (left off by rin)
 * supply      vdd*ramp0 at 0, vdd at tramp (ramp0 = 1: flat)
 * pins        static CMOS levels through 1 kohm
-* loads       in: 2 pF pad; outputs: 2 pF each, 100 ohm pair
+* loads       in: 2 pF pad; outputs: 2 pF each, 100 ohm pair; iref:
+*             2 pF pad
 * reference   10 uA into iref, 100 Mohm beside it; it ramps with
 *             the supply (a source forcing 10 uA into an unpowered
 *             channel left ss_cold's ramp-start op unsolved); op
@@ -18,6 +19,7 @@ Vdd     vdd 0 dc {vdd} pwl(0 {vdd*ramp0} {tramp} {vdd})
 Iref    vdd iref dc 10u pwl(0 {10u*ramp0} {tramp} 10u)
 Rref    vdd iref 100meg
 .nodeset v(iref)=0.45
+Ciref   iref 0 2p
 Vrb     rbs 0 {range_b*vdd}
 Rrb     rbs range_b 1k
 Vc0     cs0 0 {vdd*(floor(code/1)-2*floor(code/2))}

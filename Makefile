@@ -169,11 +169,13 @@ schematic-sweep: setup layout
 
 # the model's default parameters (model/sn_channel_params.svh): the
 # model bench at tt, range A's run, extracted blocks; rerun after a
-# circuit or layout change
+# circuit or layout change; a row the run misses (model_committed,
+# on the file being replaced) does not stop the copy, a missing file
+# does
 MODEL_OUT := build/model-params
 model-params: setup layout
 	rm -rf $(MODEL_OUT)
-	signoff sim signoff/snitra.toml model --corner tt --at range_b=0 -j 1 --out $(MODEL_OUT)
+	-signoff sim signoff/snitra.toml model --corner tt --at range_b=0 -j 1 --out $(MODEL_OUT)
 	cp $(MODEL_OUT)/spec/model/tt_range_b_0*/sn_channel_params.svh model/sn_channel_params.svh
 
 # wall and summed time per bench, last whole run

@@ -12,6 +12,7 @@ CROSS_CONFIG  := runs/crossings.toml
 CROSS_CORNERS := x_ff_lv_hot x_ff_hv_hot x_ff_hv_hot_bcs x_ss_bcs_cold x_ff_wcs_cold
 CROSS_RANGED  := rin pm servo delay func quiet
 CROSS_JITTER  := x_ff_hv_hot_bcs
+CROSS_JOBS    ?= 8
 CROSS_OUT     := build/signoff/crossings
 export PDK := ihp-sg13g2
 KLAYOUT := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -131,34 +132,33 @@ nodeset: setup layout
 
 # corner crossings, once outside CI: each block's shortest bench and
 # the quiet bench at each crossing of runs/crossings.toml, the jitter
-# bench at CROSS_JITTER, one run at a time; the log
+# bench at CROSS_JITTER; CROSS_JOBS runs at once, one thread and one
+# folder each, their logs joined in job order; the log
 # keeps every line, misses too; doc/corners.rst gets the table
 crossings: setup layout
-	@mkdir -p runs
-	@{ dirty=$$(git status --porcelain -- circuits benches runs/crossings.toml \
-	      | awk '{print $$2}' | paste -sd' ' -); \
-	  echo "# crossings: started $$(date -u +%Y-%m-%dT%H:%MZ) at commit $$(git rev-parse --short HEAD)$${dirty:+; uncommitted: $$dirty}"; \
-	  for c in $(CROSS_CORNERS); do \
-	    for b in $(CROSS_RANGED); do \
-	      for r in 0 1; do \
-	        echo "== $$b $$c range_b=$$r"; \
-	        signoff sim $(CROSS_CONFIG) $$b --corner $$c --at range_b=$$r -j 1 \
-	          --out $(CROSS_OUT)/$$c/$$b-$$r; \
-	        echo "== exit $$?"; \
-	      done; \
-	    done; \
-	    case " $(CROSS_JITTER) " in *" $$c "*) \
-	      for r in 0 1; do \
-	        echo "== jitter $$c range_b=$$r"; \
-	        signoff sim $(CROSS_CONFIG) jitter --corner $$c --at range_b=$$r -j 1 \
-	          --out $(CROSS_OUT)/$$c/jitter-$$r; \
-	        echo "== exit $$?"; \
-	      done;; \
-	    esac; \
-	    echo "== cmfb $$c"; \
-	    signoff sim $(CROSS_CONFIG) cmfb --corner $$c -j 1 --out $(CROSS_OUT)/$$c/cmfb; \
-	    echo "== exit $$?"; \
-	  done; } 2>&1 | tee runs/crossings.log
+	@mkdir -p runs $(CROSS_OUT)/logs
+	@rm -f $(CROSS_OUT)/logs/*.log
+	@dirty=$$(git status --porcelain -- circuits benches runs/crossings.toml \
+	    | awk '{print $$2}' | paste -sd' ' -); \
+	echo "# crossings: started $$(date -u +%Y-%m-%dT%H:%MZ) at commit $$(git rev-parse --short HEAD)$${dirty:+; uncommitted: $$dirty}" \
+	  | tee runs/crossings.log
+	@n=0; for c in $(CROSS_CORNERS); do \
+	  for b in $(CROSS_RANGED) $(if $(CROSS_JITTER),jitter); do \
+	    case "$$b" in jitter) case " $(CROSS_JITTER) " in *" $$c "*) ;; *) continue;; esac;; esac; \
+	    for r in 0 1; do n=$$((n+1)); printf '%03d %s %s %s\n' $$n $$b $$c $$r; done; \
+	  done; \
+	  n=$$((n+1)); printf '%03d cmfb %s -\n' $$n $$c; \
+	done > $(CROSS_OUT)/jobs.txt
+	@xargs -P $(CROSS_JOBS) -L 1 sh -c ' \
+	  log=$(CROSS_OUT)/logs/$$0.log; \
+	  if [ "$$3" = - ]; then \
+	    { echo "== $$1 $$2"; signoff sim $(CROSS_CONFIG) $$1 --corner $$2 -j 1 \
+	        --out $(CROSS_OUT)/$$2/$$1; echo "== exit $$?"; } > $$log 2>&1; \
+	  else \
+	    { echo "== $$1 $$2 range_b=$$3"; signoff sim $(CROSS_CONFIG) $$1 --corner $$2 \
+	        --at range_b=$$3 -j 1 --out $(CROSS_OUT)/$$2/$$1-$$3; echo "== exit $$?"; } > $$log 2>&1; \
+	  fi' < $(CROSS_OUT)/jobs.txt
+	@cat $(CROSS_OUT)/logs/*.log | tee -a runs/crossings.log
 	python3 tools/crossings_table.py runs/crossings.log --config $(CROSS_CONFIG) --doc doc/corners.rst
 
 # every bench but mc on the schematics, at each row's corners:

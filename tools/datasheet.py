@@ -332,8 +332,11 @@ def sec_register(vals, run: Path, run_name: str, stat) -> list[str]:
         "rising-edge stages; ``sdo`` is a separate flop that copies the eighth stage on ``sclk``'s",
         "fall, so that a chained register's first stage takes it on the next rise and every register",
         "holds eight rising-edge stages. At ``csb``'s rise a register loads its last 8 bits when the",
-        "frame's count of ``sclk`` rises is a non-zero multiple of 8, and keeps its word otherwise. A",
-        "16-bit frame loads two chained registers: its first 8 bits land in the far register.",
+        "frame's count of ``sclk`` rises is a non-zero multiple of 8, and keeps its word otherwise. In",
+        "RTL simulation the frame count is cleared only on a falling edge of ``rst_n & ~csb``, so with",
+        "``csb`` high from time zero the first frame after reset is ignored; the hardware clears the",
+        "count while ``csb`` is high. A 16-bit frame loads two chained registers: its first 8 bits",
+        "land in the far register.",
         "",
     ]
     logic = bench_log(run, "logic", "tt")
@@ -497,6 +500,14 @@ def sec_model(xv, sv, xdir: Path, stat, run_name: str, sch_name: str) -> list[st
         rows.append([label, f"``{fig}``", f(logs[0][fig]), f(logs[1][fig])])
     out += [f"The fitted parameters at tt, from the range-A and range-B runs of {run_name}:", ""]
     out += table(["parameter", "figure", "range-A run", "range-B run"], rows, "40 20 20 20")
+    if "model_committed" not in xv:
+        raise DatasheetError("row model_committed has no values in the whole run")
+    com = {rng: per_corner(xv["model_committed"], rng).get("tt") for rng, _ in RANGES}
+    out += ["``model/sn_channel_params.svh``, the file a user compiles, is the range-A run's fit at tt",
+            "(``make model-params``); compiled as a user compiles it (``-I model``), its delay stands",
+            f"{f(com[0])} ps (range A) and {f(com[1])} ps (range B) from the transistors' at 1 and 4 PE",
+            f"(row ``model_committed``, limit {limit_of('model_committed')}; signoff:",
+            f"{stat.get('model_committed', 'not judged')}).", ""]
     out += [".. image:: datasheet_delay.png", "   :width: 70%", ""]
     return out
 

@@ -44,6 +44,7 @@ ROWS = [  # name, limit, worst is the largest (True) or the smallest
     ("thr_transfer", "within 0.1 PE", True),
     ("thr_transfer_corners", "within 0.1 PE (stretch)", True),
     ("model_delay", "<= 150 ps", True),
+    ("model_committed", "<= 150 ps", True),
     ("logic_bench", "<= 0", True),
     ("logic_reset", "<= 0", True),
     ("flow_route", "<= 0", True),

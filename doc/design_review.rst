@@ -7,8 +7,8 @@ Design-review findings
 ========================
 
 This table holds every finding of Snitra's design reviews: R1 to R9 on the first plan, P1 to P4 from
-the second review of the plan, F1 to F8 on the first cut, G1 to G5 on the revised plan, C1 to C7 from
-closing the corners and drawing, H1 to H7 on the drawn core, J1 to J5 from the third review of the plan
+the second review of the plan, F1 to F8 on the first cut, G1 to G5 on the revised plan, C1 to C9 from
+closing the corners, drawing and the model, H1 to H7 on the drawn core, J1 to J5 from the third review of the plan
 and K1 beyond the specification. Each row gives
 the failing case, a severity, what the plan or the circuit does about it, and the bench or row that
 covers it. The cases and fixes come from the design review and the architecture. The status comes from
@@ -46,10 +46,10 @@ R1 to R9: review of the first plan
        pole is made of rsil and cap_cmim, and the reference's shunt is now 100 Mohm.
      - ``func`` ``ipe_ua`` at every corner (row ``function``); ``mc`` rows ``fire_1pe`` and
        ``quiet_0p3pe`` at ss_hot and ff_cold.
-     - open (signoff/pending ``delay``, ``walk``, ``fire_1pe``): extracted I_pe 16.4 uA at tt,
-       0.87 to 0.90 of it at ss_hot and ss_cold, 1.05 to 1.07 at ff_cold; the mc threshold at code 21
-       reads 0.67 PE at tt and 0.79 PE at ss_cold (range A means, DAC unit 1.67u); the channel
-       fires at every corner (row ``function``).
+     - open (signoff/pending ``fire_1pe``: one sample of 240 at ss_cold, 1.016 PE); ``delay`` and
+       ``walk`` met (2.98 ns, 0.93 ns at ss_hot, whole run of 2c79ee7); the mc threshold at code 21
+       reads 0.69 PE at tt and 0.70 PE at ss_cold (range A means); the channel fires at every
+       corner (row ``function``).
    * - R3
      - A separate PMOS that cancels M1's 0.2 to 0.5 mA of bias matches to about 0.5%. That gives
        0.16 PE (A) and 0.47 PE (B) of threshold spread, against the 0.1 PE row.
@@ -103,8 +103,8 @@ R1 to R9: review of the first plan
      - ``delay`` row ``delay`` on the 1-PE waveform; ``mc`` row ``fire_1pe`` at ss_hot.
      - partly answered: with the discriminator extracted alone (``sn_disc.toml``, row
        ``delay_drawn``) the channel's delay on the 1-PE waveform is at most 2.89 ns at every corner;
-       the channel with both blocks extracted reads 2.77 ns at tt and up to 3.36 ns at ss_hot
-       (signoff/pending ``delay``).
+       the channel with both blocks extracted reads 2.45 ns at tt and up to 2.98 ns at ss_hot
+       (row ``delay`` met, whole run of 2c79ee7).
    * - R8
      - mc as planned (4 corners x 2 ranges x 30 samples x 8 whole-channel transients) needed 40 to
        120 minutes on its own.
@@ -297,9 +297,8 @@ G1 to G5: review of the revised plan
      - I_pe stays within 12% counted with the locked passive extremes, and Rin within 12% of tt over
        the corners. The DAC's unit follows rsil where that still falls short.
      - ``func`` ``ipe_ua`` at every corner (row ``function``); ``mc`` row ``fire_1pe`` at ss_hot.
-     - open (signoff/pending ``delay``, ``walk``, ``fire_1pe``): extracted I_pe 0.87 to 0.89 of tt
-       at ss_hot and ss_cold, 1.06 at ff_cold, just outside 12% at ss_cold; the DAC's unit does
-       not follow rsil (not built).
+     - open (signoff/pending ``fire_1pe``); ``delay`` and ``walk`` met in the whole run of 2c79ee7;
+       the DAC's unit does not follow rsil (not built).
    * - G2
      - With e_n 0.7 nV/rtHz, one pole, and the subtraction, sink, shaping resistor, mirror diode and
        servo all adding noise, range B totals 0.08 to 0.11 PE rms against 0.07.
@@ -342,8 +341,8 @@ G1 to G5: review of the revised plan
        the routed register meets timing at both Liberty corners (``slack_slow`` 0.308 ns,
        ``slack_fast`` 0.0947 ns, the clear race at csb's rise timed as hold).
 
-C1 to C7: corners, crossings and layout
-=======================================
+C1 to C9: corners, crossings, layout and model
+==============================================
 
 Found while closing the corners and drawing the buffer and the discriminator; each is recorded
 with its cause and fix in ``doc/failures.rst``.
@@ -370,7 +369,7 @@ with its cause and fix in ``doc/failures.rst``.
      - high
      - A second floorplan with the signal path's rows side by side and local wiring on fast nets.
      - Every row with the extracted buffer; ``pm`` at every corner.
-     - answered for pm (62.9 deg at tt in B); delay open (signoff/pending ``delay``).
+     - answered: pm 62.7 deg at tt in B, delay 2.98 ns at ss_hot (whole run of 2c79ee7).
    * - C3
      - The pm bench's twin of the gate stopper was one rsil, the drawn one two: Tian's combination
        lost its sign at 1 MHz and printed no pm.
@@ -397,8 +396,8 @@ with its cause and fix in ``doc/failures.rst``.
      - medium
      - Recorded in ``doc/corners.rst``; missed rows there are listed in ``signoff/pending``.
      - ``make crossings`` (outside CI), extracted blocks.
-     - range B's pm 56.1 deg there (met, extracted); delay missed at two crossings, listed in
-       ``signoff/pending`` (``crossing_delay``).
+     - answered: every judged point met at the five crossings, range B's pm 56.0 deg there
+       (``doc/corners.rst``, run at 2c79ee7, extracted).
    * - C7
      - The mismatch run on extracted blocks takes about four times as long (470 MOS in the drawn
        buffer against 60): CI past its 30-minute aim.
@@ -411,6 +410,21 @@ with its cause and fix in ``doc/failures.rst``.
      - answered: ``make test`` took 1234 s on a clean clone of fa5c8e1 (1410 s on a7e3b0f, 1973 s
        before the guesses); mc 567 s of wall time on that run, inside its own 12-minute budget
        (817 s on the clone of 9b1b7f6, R8).
+
+   * - C8
+     - At ff, 1.26 V, 70 C the servo's trim sat at its floor: 9 uA of rest current in range B, 0.3 PE
+       fired.
+     - high
+     - A degenerated pair steering 50 uA against a replica of the sense mirror; MIM integrator.
+     - ``runs/crossings.toml`` ``quiet_0p3pe``, ``jitter`` at x_ff_hv_hot_bcs.
+     - answered: quiet, rest 0.61 uA; jitter 89 / 199 ps (``doc/corners.rst``).
+   * - C9
+     - The committed model parameters described an earlier discriminator: 389 ps off the
+       transistors at tt.
+     - medium
+     - Regenerated (``make model-params``).
+     - row ``model_committed`` (model bench, tt).
+     - answered: 50.0 / 33.8 ps (whole run of 2c79ee7).
 
 H1 to H7: review of the drawn core
 ==================================
@@ -438,7 +452,7 @@ the buffer that follows, and stay open until it lands (signoff/pending names the
        none beat 1.6 ns at ss_hot with the trip at zero net current. Kept: a regulated common gate at
        ``isum`` (I_pe +16%, ~0.25 ns) and a 2.5u clamp; ``delay_drawn`` met again.
      - ``delay`` (``t_thr_ns``, ``t_dout_ns``), ``walk``, ``delay_drawn``; ``model`` (``qd_fc``).
-     - open (signoff/pending ``delay``, ``walk``): run named in README.md.
+     - answered: ``delay`` 2.98 ns and ``walk`` 0.93 ns at worst (ss_hot), whole run of 2c79ee7.
    * - H2
      - The code-21 threshold is held by the discriminator's lag: its static trip sits ~6 uA under
        the DAC, codes 5 and 8 rest fired, and the threshold moves with the pulse's shape and corner.
@@ -468,7 +482,8 @@ the buffer that follows, and stay open until it lands (signoff/pending names the
        ``tx_ns``, ``vpeak_mv``, ``noise_code``, ``trip_gap_pe`` and ``dout_mv`` beside ``fwhm_ps``.
        Old and new figures at every corner are in doc/failures.rst.
      - ``jitter`` at every corner, both ranges; test cases ``jitter_trip_*``, ``jitter_cross_*``.
-     - answered: the noise point rests low at every corner (codes 12 and 13, gap 0.13 to 0.16 PE).
+     - answered: the noise point rests low at every corner (codes 12 to 14, gap 0.14 to 0.16 PE,
+       whole run of 2c79ee7; the trip is where ``dout`` leaves its rest, case jitter_trip_middle).
    * - H5
      - mc's 0.3 PE step used the firing test, so a sample that rests high or crosses zero under
        +50 mV counted as quiet; the case mc_badrest expected exactly that.
@@ -496,7 +511,8 @@ the buffer that follows, and stay open until it lands (signoff/pending names the
      - Later work on layout/sn_buffer.py: the signal path packed beside ``isum``, the layout step
        printing each signal net's extracted capacitance against the plan's 15 and 50 fF.
      - ``make layout`` (to come); ``delay``, ``walk``, ``jitter`` extracted.
-     - open (signoff/pending ``delay``, ``walk``).
+     - partly answered: ``delay``, ``walk`` and ``jitter`` met (whole run of 2c79ee7); the
+       per-net capacitance print is not built.
 
 J1 to J5: third review of the plan
 ==================================
@@ -522,7 +538,8 @@ discriminator, the DAC and the buffer. Each stays open until its bench shows it.
        ff_cold (-4 uA); the regulated common gate raises I_pe. The 0.5 fC trip charge is not met
        (``qd_fc`` ~3 fC) and the spread is not 0.05 PE.
      - ``mc`` ``fire_1pe`` at ss_cold, both ranges (all 60 fire in the hand-run check).
-     - see the run named in README.md; spread open (signoff/pending).
+     - open (signoff/pending ``fire_1pe``, ``spread``): one sample of 240 at ss_cold, range A,
+       1.016 PE (sigma 0.127 there), whole run of 2c79ee7.
    * - J2
      - Nothing makes the DAC's LSB follow I_pe: DAC over I_pe moved +12.6% at ss_cold.
      - medium

@@ -652,3 +652,123 @@ fired; the servo bench's transient stops at ff_cold, range B (timestep too
 small at iref). Not traced further.
 
 Fix: open (signoff/pending).
+
+Servo trim at its floor with fast, hot devices
+----------------------------------------------
+Cause: the trim device XMT (4u/1u, 7 kohm to ground, gate on s) could not
+pass less than ~16 uA while s stayed above the sense pair's tail ot. At ff,
+1.26 V, 70 C with bcs passives (not among the locked corners) s sat 12 mV
+above ot, the trim into d was too large, and the buffer rested 6.8 uA (range
+A) and 9.1 uA (range B) out of isum, against the DAC's threshold:
+``signoff sim runs/crossings.toml quiet jitter --corner x_ff_hv_hot_bcs`` on
+commit a7a5927 (both blocks extracted) fired on 0.3 PE in range B
+(fires_0p3pe 1, irest_ua 9.07) and printed no jitter figure there. A single
+device's current at a given s moves with its threshold the wrong way: fast,
+hot devices pass more and need less.
+
+Fix: XMT and a twin XMTr (32u/1u, 2.5 kohm each) share XTT's 50 uA: the trim
+side's share runs from 0 to 50 uA at any corner, against vref, a replica of
+the sense mirror's diode (s settles near na). Extracted operating point, range
+A: the trim side carries 0.25 (ff, 1.26 V, 70 C) to 0.57 (ss_cold) of the
+tail, rest current -0.19 to +0.55 uA at the locked corners and crossings.
+
+Servo integrator: the MOS capacitor's gate current
+--------------------------------------------------
+Cause: XCS, an NMOS capacitor (160u x 16u) on s, passes gate current: 25 nA
+at tt and 0.3 to 1 uA at ff, 70 C with s at 0.7 to 0.9 V (op of the device
+alone at each corner). Against the sense amplifier's 0.25 uA tail that load
+set the servo's residual (the rest current moved with the corner), and with
+the pair above s could not rise to where the trim balanced at ff, 70 C: 16 uA
+of rest current in range A, 38 in B (op, schematic pair, NMOS capacitor).
+
+Fix: the integrator is MIM (two 67.5u x 60u, 12 pF; MIM.g caps one device at
+5625 um2), and the sense tail is halved to hold the loop's crossover.
+
+Servo pair: trim side in triode on mismatch samples
+---------------------------------------------------
+Cause: with 4.5 kohm per side and the trim mirror at l = 1u, XMT's source
+rides up with the tail node as the pair steers to its side while its drain
+sits at the PMOS diode's level: at ss_cold in range B, 30 mismatch samples
+(op, extracted), XMT's Vds fell to 10 mV and three samples drove s to the
+supply, resting 4.7 to 22.8 uA out of isum (one sample's code-21 threshold
+1.02 PE, 1 PE missed).
+
+Fix: the trim mirror at l = 0.5u (XMTd's width, and so its capacitance at
+d, unchanged), 2.5 kohm per side and vref at XOpa's density: XMT's Vds >=
+0.13 V on every sample, rest current -0.99 to +0.37 uA.
+
+Jitter bench: the plot check after an analysis inverted
+-------------------------------------------------------
+Cause: ngspice's strcmp gives 0 for equal strings and the difference of the
+first unequal characters otherwise; the deck took 1 for "no new plot". An op
+whose plot name followed the last one by one (op3, op4: after a code that
+rests fired, which runs no sweep) was reported failed, and a failed analysis
+would have gone on from the old plot. This was the jitter row's missing
+figure at tt in range A.
+
+Fix: the test is for 0 (as in walk, thr, tian and mc); case
+jitter_try_refire.
+
+Jitter bench: the code-21 trip sweep
+------------------------------------
+Cause: the DC sweep of the sink began from the 1-PE transient's last point,
+inside the discriminator's hold-off, and read the trip ~4 uA late (tt, range
+B); and past the resting branch's end a DC sweep can follow an unstable
+middle branch (dout ~10 mV, the hold-off half on) that never reaches vdd/2:
+at ff_cold in range A the trip read 16.5 uA of sink against 10.5 in range B,
+and the noise-code search found no code.
+
+Fix: a starting guess at iref (``.nodeset v(iref)=0.45`` in channel.inc) and
+the trip where dout leaves its rest, above vdd/1000 (case
+jitter_trip_middle). At x_ff_lv_hot and x_ss_bcs_cold (range B) the sweep
+still lost its operating point; jitter is a crossings row at
+x_ff_hv_hot_bcs only.
+
+Servo bench: reference current into an unpowered channel
+--------------------------------------------------------
+Cause: the bench's 10 uA into iref stood from time zero while the supply
+ramped from 0, and the ramp-start operating point was not found at ss_cold
+in range A (schematic and extracted); the servo bench's first operating
+point failed at ss_cold in range B (extracted), source stepping stalling
+with iref at 3 V.
+
+Fix: the reference ramps with the supply (flat benches unchanged) and
+channel.inc sets the op guess v(iref) = 0.45 V; servo prints pm and
+settling at the four corners and five crossings in both ranges.
+
+Servo trim mirror at l = 0.5u: I_pe lost at d
+---------------------------------------------
+Cause: shortening XMTy and XMTd to 0.5u (for XMT's headroom) lowered
+XMTd's output resistance at d, which shunts the mirror diode's input:
+I_pe fell 2.7% (func, schematic, tt, range A: 20.8 against 21.4 uA), and
+the hysteresis row, read in PE of I_pe, missed at ss_cold in range A
+(0.0501 against 0.05; whole run of 9616b9c). A cascode on XMTd gave
+22.0 uA but needed its own bias level; doubling XMTd at 1u gave 20.5 uA
+(its capacitance at d).
+
+Fix: the mirror back at 1u; XMT's headroom from 2 kohm per side and vref
+~0.04 V under na instead: hysteresis 0.0488 PE there (whole run of
+2c79ee7).
+
+Mismatch tail at ss_cold after the buffer change
+------------------------------------------------
+Cause: in the whole run of 2c79ee7 one sample of 240 (ss_cold, range A,
+sample 17) reads a code-21 threshold of 1.016 PE and misses 1 PE; its
+servo rests 0.01 uA out of isum (op of that sample), and the threshold's
+sigma there is 0.127 PE, most of it the discriminator's (spread, open).
+The run of 9616b9c, one buffer revision earlier, had every sample firing
+and two quiet misses at ss_cold (0.296 and 0.273 PE, sample 29).
+
+Fix: none in the buffer; the tails follow the spread (signoff/pending
+``fire_1pe``, ``spread``).
+
+Jitter bench on the schematics: trip sweeps without an operating point
+----------------------------------------------------------------------
+Cause: in the schematic sweep of 2c79ee7 (``make schematic-sweep``), the
+jitter deck's DC trip sweep lost its operating point at ss_hot (B),
+ss_cold (A, B) and ff_cold (B): a try's sweep found no trip and the next
+codes' gaps did not close (ff_cold, B: no trip at 12, 0.30 PE at 17,
+0.27 at 16). The extracted channel gives every figure at the four corners.
+
+Fix: open; the schematic column of jitter and noise_pe has no value at
+those points.

@@ -59,10 +59,11 @@ Figures the benches print beside the rows (run logs of the whole run, extracted)
 | hysteresis trip (uA) | tail bench, DC trip at isum | 8.23 | 8.17 | ss_hot 8.18 / 8.17, ss_cold 8.63 / 8.6, ff_cold 8.32 / 8.2 |
 | trip under the DAC (uA) | model bench, slow ramp (~0.005 uA/ns) | 6.18 | 6.18 | ss_hot 6.13 / 6.13, ss_cold 6.39 / 6.39, ff_cold 6.33 / 6.33 |
 
-The mismatch rows' threshold (mc, 30 seeds, extracted; means from the same run's logs): 0.67 (A) and 0.63 (B) PE at tt,
-0.72 and 0.67 PE at ss_hot, 0.79 and 0.73 PE at ss_cold, 0.64 and 0.61 PE at ff_cold; every sample
+The mismatch rows' threshold (mc, 30 seeds, extracted; means from the same run's logs): 0.69 (A) and 0.67 (B) PE at tt,
+0.70 and 0.66 PE at ss_hot, 0.70 and 0.64 PE at ss_cold, 0.72 and 0.72 PE at ff_cold; every sample
 is quiet at 0.3 PE by the quiet test (rest low and no zero crossing: the highest 0.3 PE window
-maximum is -86 mV, ss_cold), and the lowest threshold is 0.36 PE (ff_cold, B). The model bench's
+maximum is -86 mV, ss_cold, B), and the lowest threshold is 0.42 PE (ss_cold, B). One sample
+misses 1 PE: ss_cold, A, sample 17, threshold 1.016 PE (`fire_1pe`, listed in signoff/pending). The model bench's
 figures (`model_1pe_ns`, `model_4pe_ns`) come from the model, fitted on the same run's block
 simulations; `chan_1pe_ns` and `chan_4pe_ns` beside them from the extracted channel.
 The values.csv that signoff writes labels every figure "schematic" while any block is a
@@ -97,11 +98,10 @@ bench's first waveform, unchanged (same figures to every printed digit at ss_hot
 ss_hot, in runs of their own (the hysteresis row reads none of them); each run takes about 55 s on
 one core, the triangle included (it costs about a tenth of a run), so the row adds about 440 s of
 summed time to a whole run. `make tail-seeds` runs seeds 1 to 60 the same way from an include
-written into build/ and keeps the output in `runs/tail-seeds.txt`. With the present discriminator
-(buffer and discriminator extracted, the other blocks schematics; `signoff sim` at commit d00eb1d,
-not a whole run), 56 of the 60 seeds gave exactly one pulse; seeds 1, 11, 21 and 39 gave two
-(seed 1: a second pulse 20.8 to 21.6 ns after charge arrival, 2.6 ns after the first one ended),
-so `tail_seeds_b` is unmet on seed 1 (design review J4).
+written into build/ and keeps the output in `runs/tail-seeds.txt`. `runs/tail-seeds.txt` is the
+record of commit d00eb1d, before the discriminator's re-arm hold-off (`signoff sim`, not a whole
+run): 56 of the 60 seeds gave exactly one pulse, seeds 1, 11, 21 and 39 two. It has not been run
+since; with the hold-off, `tail_seeds_b` (seeds 1 to 8) is met in the whole run named above.
 
 The datasheet, `doc/datasheet.rst` (tables by `make datasheet`, plots by `make plots`, both from
 the last whole run), gives every row per range at every corner with the schematic beside it.
@@ -128,7 +128,10 @@ the pulse's shape and tail, its rest current, its capacitance at `isum`); the DA
 and driver with that pulse pulled out of `isum` at 0.9 to 4 PE and DC sweeps for the static trip
 and release (the discriminator's law, the driver's delay); then the transistor channel at 1 and
 4 PE and the model in Icarus, and prints every fitted parameter, both delays and `delay_err_ps`,
-the larger difference. Its code has tests in `tests/model_tests.py` (the model in Icarus against
+the larger difference. At the corner that the committed `model/sn_channel_params.svh` names (tt),
+it also compiles the model as a user does (`-I model`, the committed file) and prints
+`committed_err_ps` against the same transistor delays (row `model_committed`, both ranges). Its
+code has tests in `tests/model_tests.py` (the model in Icarus against
 the fit's own law among them). The circuit fault `tests/faults/dac_bit4_units.patch` (bit 4 of
 the DAC drawn with bit 5's source count) moves the bench's `dac_lsb_ua` and `dac21_ua` and fails
 `function_tt`.
@@ -140,8 +143,10 @@ the channel's `code[5:0]` and `range_b`, reset to code 21 and range A. The 8-bit
 is low, through eight rising-edge stages; `sdo` is a separate flop that copies the eighth stage on
 `sclk`'s fall, so that chained registers pass a frame along and each holds eight rising-edge
 stages. At `csb`'s rise the register loads its last 8 bits when the frame's count of `sclk` rises
-is a non-zero multiple of 8, and keeps its word otherwise. A 16-bit frame loads two chained
-registers (the first 8 bits land in the far one).
+is a non-zero multiple of 8, and keeps its word otherwise. In RTL simulation the frame count
+is cleared only on a falling edge of `rst_n & ~csb`, so with `csb` high from time zero the first
+frame after reset is ignored; the hardware clears the count while `csb` is high. A 16-bit frame
+loads two chained registers (the first 8 bits land in the far one).
 
 The logic bench (`benches/logic.py`, bench `logic`, no corners) runs two Icarus benches:
 `logic/sn_cfg_tb.sv` chains two registers and drives the channel model from each, with 14 checks
@@ -208,9 +213,10 @@ drains and is caught by the buffer's LVS.
   parameters, `model/sn_channel_params.svh`; rerun after a circuit or layout change.
 - `make layout`: draws the buffer and the discriminator into build/gds/ (no GDS is committed);
   `make layout-png` redraws the two pictures in doc/.
-- `make crossings`: each block's shortest bench at the four corner crossings of
-  `runs/crossings.toml` (outside CI), logged to runs/crossings.log; writes the table of
-  `doc/corners.rst`.
+- `make crossings`: each block's shortest bench and the quiet bench (0.3 PE at code 21, the
+  buffer's rest current printed) at the five corner crossings of `runs/crossings.toml`, and
+  jitter at ff, 1.26 V, 70 C with fast passives (outside CI), logged to runs/crossings.log;
+  writes the table of `doc/corners.rst`.
 - `make schematic-sweep`: every bench but mc (the model bench too) on the schematics at each row's corners
   (build/schematic), the schematic column of the table above.
 - `make tail-seeds`: the tail bench in range B at ss_hot on noise seeds 1 to 60 (outside CI, 2 runs

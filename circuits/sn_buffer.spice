@@ -93,8 +93,8 @@ XRTr  str  tl   vss  rsil w=0.5u  l=143u                         $ 2 kohm
 XTT   tl   vbnf vss  vss sg13_lv_nmos w=10u   l=1u    ng=5       $ 5 units, 50 uA: trim range
 XMTy  y    y    vdd  vdd sg13_lv_pmos w=16u   l=1u    ng=2       $ mirror diode
 XMTd  d    y    vdd  vdd sg13_lv_pmos w=32u   l=1u    ng=4       $ x2 into d; long: ro >> 1/gm at d
-* ---- pair reference: a low-density replica of XOpa ---------------------------
-XRp   vref vref vdd  vdd sg13_lv_pmos w=4u    l=2u               $ twice XOpa's density: vref ~ na - 0.02 V
+* ---- pair reference: a replica of XOpa ---------------------------------------
+XRp   vref vref vdd  vdd sg13_lv_pmos w=4u    l=2u               $ twice XOpa's density: vref ~ na - 0.04 V
 XRn   vref vbnf vss  vss sg13_lv_nmos w=1u    l=20u              $ ~0.25 uA
 XCr   vref vss  cap_cmim w=36u   l=36u                           $ 2 pF: supply noise off vref
 * ---- mirror input and shaping ------------------------------------------------
@@ -130,6 +130,6 @@ XOb   s    isum ot   vss sg13_lv_nmos w=2u    l=2u               $ pair: isum si
 XOpa  na   na   vdd  vdd sg13_lv_pmos w=2u    l=2u               $ mirror diode
 XOpb  s    na   vdd  vdd sg13_lv_pmos w=2u    l=2u               $ mirror out
 XOt   ot   vbnf vss  vss sg13_lv_nmos w=0.5u  l=20u              $ tail, ~0.12 uA: slow
-XCSa  s    vss  cap_cmim w=67.5u l=60u                          $ 12 pF integrator in two (MIM.g);
-XCSb  s    vss  cap_cmim w=67.5u l=60u                          $ MIM: no gate leak at s
+XCSa  s    vss  cap_cmim w=67.5u l=60u                           $ 12 pF integrator in two (MIM.g);
+XCSb  s    vss  cap_cmim w=67.5u l=60u                           $ MIM: no gate leak at s
 .ends sn_buffer

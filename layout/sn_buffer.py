@@ -137,8 +137,8 @@ ROWS = [
     ("p", [("XCp", 4), ("XCp", 4), ("XCl", 2)]),
     ("r", ["XCr", "XCSa", "XCSb"]),
     ("r", ["XFl", "XRT", "XRTr", "XRSV", "XCc2", "XCf"]),
-    ("n", ["XBl1", "XTT", "XMT", "XMTr", "XRn", "XOt", "XMRn", "XTn", "XBc2", "XBc3", "XBr2",
-           "XBr3", "XBf2", "XFn", "XFpn"]),
+    ("n", ["XBl1", "XTT", "XMT", "XMTr", "XRn", "XOt", "XMRn", "XTn", "XBc2",
+           "XBc3", "XBr2", "XBr3", "XBf2", "XFn", "XFpn"]),
     ("p", ["XMTy", "XRp", "XBl2", "XBc1", "XBr1", "XBf1", "XFp", "XMRp", "XTp",
            "XTu", DUM_P, ("XOpa", 1), ("XOpb", 1), DUM_P]),
     # -- signal path: subtraction, input, mirror, loads, output

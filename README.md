@@ -134,7 +134,9 @@ and release (the discriminator's law, the driver's delay); then the transistor c
 4 PE and the model in Icarus, and prints every fitted parameter, both delays and `delay_err_ps`,
 the larger difference. At the corner that the committed `model/sn_channel_params.svh` names (tt),
 it also compiles the model as a user does (`-I model`, the committed file) and prints
-`committed_err_ps` against the same transistor delays (row `model_committed`, both ranges). Its
+`committed_err_ps` against the same transistor delays (row `model_committed`, both ranges). The
+committed file is the extracted channel's fit, so the schematic sweep, whose transistors are
+faster, reads 453 to 479 ps there (schematic column of the table). Its
 code has tests in `tests/model_tests.py` (the model in Icarus against
 the fit's own law among them). The circuit fault `tests/faults/dac_bit4_units.patch` (bit 4 of
 the DAC drawn with bit 5's source count) moves the bench's `dac_lsb_ua` and `dac21_ua` and fails

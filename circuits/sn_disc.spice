@@ -49,23 +49,26 @@ XMccr n3r   isum  n2r   vss  sg13_lv_nmos w=8u    l=0.3u  ng=2   $ twin of XMcc
 XMpd  n3r   n3r   vdd   vdd  sg13_lv_pmos w=8u    l=0.3u  ng=4   $ reference diode, 4 fingers
 * ---- comparing node n3 -------------------------------------------------------
 * sink: 2x (unit + input); sources: XMpc (3/8 of XMpd) and the clamp
-* XMk, which conducts at XMs's trip: with the 2.5u clamp the DC trip
-* sits ~5 uA under the DAC at tt (-8 at ss_cold, -4 at ff_cold;
-* hand-run DC sweeps, schematic), which the 1-PE spike's overdrive
-* needs; a 1.5u clamp gave a trip at zero net current and lost 0.6 to
-* 1.6 ns at the slow corners (doc/failures.rst); the clamp holds n3's
-* rest under the trip
+* XMk, which conducts at XMs's trip: the DC trip sits ~8 uA under the
+* DAC at tt, ss_hot and ff_cold, ~9 uA at ss_cold (hand-run DC
+* sweeps, schematic), which the 1-PE spike's overdrive needs; the
+* clamp holds n3's rest under the trip; XMk and XMs form a mirror
+* whose ratio sets that early trip, so both are 0.26u long (lower
+* gm/I, same area as 0.13u): their mismatch drove the threshold's
+* tail at ss_cold (doc/failures.rst); the clamp's width is a steep
+* knob: ss_cold's code-21 mean is ~0.65 PE at 1.3u (mc, extracted)
 XMpc  n3    n3r   vdd   vdd  sg13_lv_pmos w=3u    l=0.3u  ng=4   $ 3/8 of XMpd, with the clamp
-XMk   n3    n3    vdd   vdd  sg13_lv_pmos w=2.5u  l=0.13u        $ clamp: sets the early trip
+XMk   n3    n3    vdd   vdd  sg13_lv_pmos w=1.3u  l=0.26u        $ clamp: sets the early trip
 * ---- trip device -------------------------------------------------------------
 * XMs trips near n3r: the cascodes hide the small VDS difference;
 * the clamp still conducts at the trip (it sets the early trip)
-XMs   n4    n3    vdd   vdd  sg13_lv_pmos w=6u    l=0.13u        $ 4 vbn units near n3r
+XMs   n4    n3    vdd   vdd  sg13_lv_pmos w=3u    l=0.26u        $ 4 vbn units near n3r
 XMsl  n4    vbn   vss   vss  sg13_lv_nmos w=8u    l=1u    ng=2   $ ~4 NMOS units, ~48 uA: fast n4
 * ---- hysteresis --------------------------------------------------------------
 * ~0.4 uA at isum while fired (n3 is the 2x copy, and the trip
-* loop adds gain): at most 0.048 PE (tail bench, extracted, ss_cold A)
-XMh   nh    vbp   vdd   vdd  sg13_lv_pmos w=0.3u  l=1u           $ 0.04 PMOS unit, ~0.4 uA
+* loop adds gain): 0.048 PE at worst (tail bench, extracted, ss_cold
+* A); 1.1u long for margin under 0.05 PE with the 0.26u clamp
+XMh   nh    vbp   vdd   vdd  sg13_lv_pmos w=0.3u  l=1.1u         $ 0.04 PMOS unit, ~0.4 uA
 XMhs  n3    doutb nh    vdd  sg13_lv_pmos w=0.5u  l=0.13u        $ switch: on while fired
 * ---- re-arm hold-off ---------------------------------------------------------
 * once released, n3 is pulled down by one NMOS unit (~5 uA at isum)

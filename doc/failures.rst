@@ -759,8 +759,52 @@ sigma there is 0.127 PE, most of it the discriminator's (spread, open).
 The run of 9616b9c, one buffer revision earlier, had every sample firing
 and two quiet misses at ss_cold (0.296 and 0.273 PE, sample 29).
 
-Fix: none in the buffer; the tails follow the spread (signoff/pending
-``fire_1pe``, ``spread``).
+Split (the kit's mismatch switch in a copy of its model files, changed
+only so that a switched-off device still takes its random draws, so the
+other devices keep this sample's values; hand-run, sample 17 of that run,
+mc.inc's bisection, 0.03 PE steps): nominal devices 0.68 PE; without the
+discriminator's mismatch 0.75, without the buffer's 0.97, without the
+bias's 0.99, without the DAC's or the driver's 1.02. Inside the
+discriminator, each device without mismatch alone: the clamp XMk 0.90,
+the trip device XMs 0.95, XMdr and XMnr 0.97, XMd 0.99 (XMc 1.08, XMsl
+1.05: their draws pulled the other way). Over the 30 samples (schematic
+discriminator, extracted buffer, ss_cold A): sigma 0.095 PE from the
+discriminator, 0.034 from the buffer, 0.047 from the bias, DAC and
+driver. DC trip sweeps (schematic, ss_cold, 40 seeds, one device with
+mismatch at a time): XMd 0.85 uA, XMk 0.67, XMc 0.64, XMs 0.55, XMnr
+0.41, the rest under 0.35.
+
+Tried (schematic discriminator, extracted buffer, ss_cold A, 30 samples,
+mean / sigma / highest, and delay at ss_hot; the same set reads 0.700 /
+0.110 / 0.989 PE and 2.753 ns):
+
+1. A narrower clamp (1.0u or 1.5u at 0.13u) with XMpc widened to 8.5u or
+   6.5u, the DC trip kept: 0.784 / 0.106 / 1.078 and 0.768 / 0.105 /
+   1.078, 2.797 and 2.779 ns. The rest moved away from the trip, so the
+   threshold rose; the sigma did not move.
+2. The n1 mirror and its twins (XMd, XMc, XMdr, XMcr) at 1u: 0.784 /
+   0.099 / 1.047, 3.16 ns (n1's capacitance doubled); with attempt 4's
+   clamp 0.754 / 0.088 / 1.016, 3.12 ns.
+3. The local sink (XMnr, XMbn) at 4u: their DC sigma 0.41 and 0.31 to
+   0.24 and 0.17 uA, but 0.703 / 0.101 / 0.989 and 2.785 ns with
+   attempt 4's clamp (0.669 and 2.739 ns without).
+4. XMk and XMs at 0.26u, same area and ratio (1.25u and 3u): DC sigma
+   0.67 and 0.55 to 0.41 and 0.29 uA; 0.669 / 0.106 / 0.967, 2.739 ns.
+   Drawn and extracted (both blocks): 0.705 / 0.113 / 0.967 at ss_cold
+   A, sample 17 0.88 PE, but delay 2.998 ns at ss_hot. At 0.4u (0.8u,
+   2u): 0.633 / 0.122 / 0.967, 2.78 ns. At 0.26u with 1.8u and 4.3u:
+   0.689 / 0.106 / 0.989, 2.81 ns.
+
+Fix: attempt 4 with the clamp at 1.3u (extracted, both blocks): ss_cold
+A 0.653 / 0.116 / 0.902 PE, delay 2.92 ns at ss_hot; 1.375u read 0.573
+with a lowest sample of 0.311 PE, 1.5u 0.401 (schematic discriminator).
+The 0.26u clamp's lower gm raised the hysteresis to 0.0499 PE at ss_cold
+A; XMh at 1.1u (from 1u) gives 0.0484. Hand-run mc over the four corners
+(30 samples, both ranges, extracted): 1 PE fires on all 240 samples,
+0.3 PE on none (lowest threshold 0.355 PE, ss_cold B), sigma 0.079 to
+0.116 PE; sample 17 at ss_cold A 0.836 PE. The code-21 threshold at tt
+moved from +0.034 / +0.024 to -0.057 / -0.077 PE (thr, A / B); codes 42
+and 63 from +0.33 / +0.35 and +0.60 / +0.61 to +0.27 and +0.58.
 
 Jitter bench on the schematics: trip sweeps without an operating point
 ----------------------------------------------------------------------

@@ -38,11 +38,14 @@
 * 253-point .noise, two 10 ns transients: 70 to 95 s a run extracted
 * (old deck 50 to 70 s)
 * ---- channel and sensor ------------------------------------------------------
+* mc's operating-point guesses (code 21): without them the op at a
+* try's code found no solution at ss_cold, range A (extracted)
 .param vdd=1.2 range_b=0 code=21 pe=1 t0=5n hv=54 ramp0=1 tramp=1n
 .include ../circuits/sn_channel.spice
 .include lib/channel_m.inc
 .include sensor.inc
 .include lib/channel.inc
+.include lib/mc_nodeset.inc
 X1      in outp outn iref range_b code0 code1 code2 code3 code4 code5 vdd 0 sn_channel_m
 .include lib/setup.inc
 Xsens   in hvn sn_sensor

@@ -7,7 +7,7 @@ Design-review findings
 ========================
 
 This table holds every finding of Snitra's design reviews: R1 to R9 on the first plan, P1 to P4 from
-the second review of the plan, F1 to F8 on the first cut, G1 to G5 on the revised plan, C1 to C9 from
+the second review of the plan, F1 to F8 on the first cut, G1 to G5 on the revised plan, C1 to C10 from
 closing the corners, drawing and the model, H1 to H7 on the drawn core, J1 to J5 from the third review of the plan
 and K1 beyond the specification. Each row gives
 the failing case, a severity, what the plan or the circuit does about it, and the bench or row that
@@ -46,10 +46,10 @@ R1 to R9: review of the first plan
        pole is made of rsil and cap_cmim, and the reference's shunt is now 100 Mohm.
      - ``func`` ``ipe_ua`` at every corner (row ``function``); ``mc`` rows ``fire_1pe`` and
        ``quiet_0p3pe`` at ss_hot and ff_cold.
-     - open (signoff/pending ``fire_1pe``: one sample of 240 at ss_cold, 1.016 PE); ``delay`` and
-       ``walk`` met (2.98 ns, 0.93 ns at ss_hot, whole run of 2c79ee7); the mc threshold at code 21
-       reads 0.69 PE at tt and 0.70 PE at ss_cold (range A means); the channel fires at every
-       corner (row ``function``).
+     - answered: ``fire_1pe`` and ``quiet_0p3pe`` met on all 240 samples; ``delay`` and ``walk``
+       met (2.92 ns, 0.84 ns at ss_hot, whole CI run of c34488b); the mc threshold at code 21 reads 0.63 PE at tt
+       and 0.66 PE at ss_cold (range A means); the channel fires at every corner (row
+       ``function``).
    * - R3
      - A separate PMOS that cancels M1's 0.2 to 0.5 mA of bias matches to about 0.5%. That gives
        0.16 PE (A) and 0.47 PE (B) of threshold spread, against the 0.1 PE row.
@@ -102,9 +102,9 @@ R1 to R9: review of the first plan
        waveform, over its 0.8 ns budget.
      - ``delay`` row ``delay`` on the 1-PE waveform; ``mc`` row ``fire_1pe`` at ss_hot.
      - partly answered: with the discriminator extracted alone (``sn_disc.toml``, row
-       ``delay_drawn``) the channel's delay on the 1-PE waveform is at most 2.89 ns at every corner;
-       the channel with both blocks extracted reads 2.45 ns at tt and up to 2.98 ns at ss_hot
-       (row ``delay`` met, whole run of 2c79ee7).
+       ``delay_drawn``) the channel's delay on the 1-PE waveform is at most 2.56 ns at every corner;
+       the channel with both blocks extracted reads 2.40 ns at tt and up to 2.92 ns at ss_hot
+       (row ``delay`` met, whole CI run of c34488b).
    * - R8
      - mc as planned (4 corners x 2 ranges x 30 samples x 8 whole-channel transients) needed 40 to
        120 minutes on its own.
@@ -233,7 +233,7 @@ F1 to F8: review of the first cut
        ``thr21_pe``.
      - changed: the extracted buffer gives I_pe 16.4 and 16.0 uA at tt; the DAC unit (1.67u) is
        sized so that the channel's threshold at code 21 (mc, 30 seeds) is 0.67 and 0.63 PE, not for
-       32 LSB per I_pe, because the discriminator trips about 6 uA under the DAC current.
+       32 LSB per I_pe, because the discriminator trips about 8 uA under the DAC current.
    * - F5
      - jitter printed nothing (its op failed, and its .noise input named ``vdd``). delay and walk
        printed nothing at ss_hot and ss_cold in A, mc lost 133 of 240 figures, and func's range-B op
@@ -297,8 +297,8 @@ G1 to G5: review of the revised plan
      - I_pe stays within 12% counted with the locked passive extremes, and Rin within 12% of tt over
        the corners. The DAC's unit follows rsil where that still falls short.
      - ``func`` ``ipe_ua`` at every corner (row ``function``); ``mc`` row ``fire_1pe`` at ss_hot.
-     - open (signoff/pending ``fire_1pe``); ``delay`` and ``walk`` met in the whole run of 2c79ee7;
-       the DAC's unit does not follow rsil (not built).
+     - answered in part: ``fire_1pe`` and ``delay`` met (whole CI run of c34488b); the DAC's unit does not
+       follow rsil (not built).
    * - G2
      - With e_n 0.7 nV/rtHz, one pole, and the subtraction, sink, shaping resistor, mirror diode and
        servo all adding noise, range B totals 0.08 to 0.11 PE rms against 0.07.
@@ -341,8 +341,8 @@ G1 to G5: review of the revised plan
        the routed register meets timing at both Liberty corners (``slack_slow`` 0.308 ns,
        ``slack_fast`` 0.0947 ns, the clear race at csb's rise timed as hold).
 
-C1 to C9: corners, crossings, layout and model
-==============================================
+C1 to C10: corners, crossings, layout and model
+===============================================
 
 Found while closing the corners and drawing the buffer and the discriminator; each is recorded
 with its cause and fix in ``doc/failures.rst``.
@@ -369,7 +369,7 @@ with its cause and fix in ``doc/failures.rst``.
      - high
      - A second floorplan with the signal path's rows side by side and local wiring on fast nets.
      - Every row with the extracted buffer; ``pm`` at every corner.
-     - answered: pm 62.7 deg at tt in B, delay 2.98 ns at ss_hot (whole run of 2c79ee7).
+     - answered: pm 62.8 deg at tt in B, delay 2.92 ns at ss_hot (whole CI run of c34488b).
    * - C3
      - The pm bench's twin of the gate stopper was one rsil, the drawn one two: Tian's combination
        lost its sign at 1 MHz and printed no pm.
@@ -424,7 +424,13 @@ with its cause and fix in ``doc/failures.rst``.
      - medium
      - Regenerated (``make model-params``).
      - row ``model_committed`` (model bench, tt).
-     - answered: 50.0 / 33.8 ps (whole run of 2c79ee7).
+     - answered: 48.2 / 27.1 ps (whole CI run of c34488b).
+   * - C10
+     - 1 PE missed one ss_cold sample (1.016 PE); the 0.13u clamp and trip device set its tail.
+     - medium
+     - Both 0.26u, same area; clamp 1.3u.
+     - ``mc`` ``fire_1pe``, ``quiet_0p3pe``, ``spread``.
+     - answered: 240 of 240 fire, none at 0.3 PE (whole CI run of c34488b).
 
 H1 to H7: review of the drawn core
 ==================================
@@ -452,15 +458,15 @@ the buffer that follows, and stay open until it lands (signoff/pending names the
        none beat 1.6 ns at ss_hot with the trip at zero net current. Kept: a regulated common gate at
        ``isum`` (I_pe +16%, ~0.25 ns) and a 2.5u clamp; ``delay_drawn`` met again.
      - ``delay`` (``t_thr_ns``, ``t_dout_ns``), ``walk``, ``delay_drawn``; ``model`` (``qd_fc``).
-     - answered: ``delay`` 2.98 ns and ``walk`` 0.93 ns at worst (ss_hot), whole run of 2c79ee7.
+     - answered: ``delay`` 2.92 ns and ``walk`` 0.84 ns at worst (ss_hot), whole CI run of c34488b.
    * - H2
-     - The code-21 threshold is held by the discriminator's lag: its static trip sits ~6 uA under
+     - The code-21 threshold is held by the discriminator's lag: its static trip sits ~8 uA under
        the DAC, codes 5 and 8 rest fired, and the threshold moves with the pulse's shape and corner.
      - high
      - Built and run whole: a trip at zero net current (0.2 uA under the DAC at tt) with the LSB at
        I_pe/32; the channel's threshold then read 0.84 PE at code 21 (mc mean) and 0.05 to 0.39 PE
        above code/32 (``thr``), and delay, walk, fire_1pe and quiet_0p3pe regressed (doc/failures.rst,
-       commit 2fcc198). Not kept: the trip is ~5 uA under the DAC again. The ``thr`` bench
+       commit 2fcc198). Not kept: the trip is ~8 uA under the DAC again. The ``thr`` bench
        (bisection on the charge, codes 6, 21, 42, 63, both ranges, every corner) prints the transfer.
      - ``thr`` (rows ``thr_transfer`` at tt, ``thr_transfer_corners`` printed); ``model`` ``ioff_ua``.
      - open (signoff/pending ``thr_transfer``, ``spread``).
@@ -482,8 +488,8 @@ the buffer that follows, and stay open until it lands (signoff/pending names the
        ``tx_ns``, ``vpeak_mv``, ``noise_code``, ``trip_gap_pe`` and ``dout_mv`` beside ``fwhm_ps``.
        Old and new figures at every corner are in doc/failures.rst.
      - ``jitter`` at every corner, both ranges; test cases ``jitter_trip_*``, ``jitter_cross_*``.
-     - answered: the noise point rests low at every corner (codes 12 to 14, gap 0.14 to 0.16 PE,
-       whole run of 2c79ee7; the trip is where ``dout`` leaves its rest, case jitter_trip_middle).
+     - answered: the noise point rests low at every corner (codes 15 and 16, gap 0.15 to 0.17 PE,
+       whole CI run of c34488b; the trip is where ``dout`` leaves its rest, case jitter_trip_middle).
    * - H5
      - mc's 0.3 PE step used the firing test, so a sample that rests high or crosses zero under
        +50 mV counted as quiet; the case mc_badrest expected exactly that.
@@ -511,7 +517,7 @@ the buffer that follows, and stay open until it lands (signoff/pending names the
      - Later work on layout/sn_buffer.py: the signal path packed beside ``isum``, the layout step
        printing each signal net's extracted capacitance against the plan's 15 and 50 fF.
      - ``make layout`` (to come); ``delay``, ``walk``, ``jitter`` extracted.
-     - partly answered: ``delay``, ``walk`` and ``jitter`` met (whole run of 2c79ee7); the
+     - partly answered: ``delay``, ``walk`` and ``jitter`` met (whole CI run of c34488b); the
        per-net capacitance print is not built.
 
 J1 to J5: third review of the plan
@@ -534,12 +540,12 @@ discriminator, the DAC and the buffer. Each stays open until its bench shows it.
      - 1 PE misses at ss_cold on a +2 sigma sample: the margin was checked at ss_hot with too small a
        z (30 samples need 2.93 sigma for 95% that all fire).
      - high
-     - The early trip is now deepest at ss_cold (-8 uA, where I_pe is lowest) and shallowest at
-       ff_cold (-4 uA); the regulated common gate raises I_pe. The 0.5 fC trip charge is not met
+     - The early trip is now deepest at ss_cold (-9 uA, where I_pe is lowest; -7.8 uA at tt and
+       ff_cold); the regulated common gate raises I_pe. The 0.5 fC trip charge is not met
        (``qd_fc`` ~3 fC) and the spread is not 0.05 PE.
      - ``mc`` ``fire_1pe`` at ss_cold, both ranges (all 60 fire in the hand-run check).
-     - open (signoff/pending ``fire_1pe``, ``spread``): one sample of 240 at ss_cold, range A,
-       1.016 PE (sigma 0.127 there), whole run of 2c79ee7.
+     - answered for ``fire_1pe`` (240 of 240, highest threshold 0.967 PE at ss_cold, A, whole CI run of c34488b);
+       open (signoff/pending ``spread``: 0.124 PE there).
    * - J2
      - Nothing makes the DAC's LSB follow I_pe: DAC over I_pe moved +12.6% at ss_cold.
      - medium

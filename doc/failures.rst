@@ -804,7 +804,12 @@ A; XMh at 1.1u (from 1u) gives 0.0484. Hand-run mc over the four corners
 0.3 PE on none (lowest threshold 0.355 PE, ss_cold B), sigma 0.079 to
 0.116 PE; sample 17 at ss_cold A 0.836 PE. The code-21 threshold at tt
 moved from +0.034 / +0.024 to -0.057 / -0.077 PE (thr, A / B); codes 42
-and 63 from +0.33 / +0.35 and +0.60 / +0.61 to +0.27 and +0.58.
+and 63 from +0.33 / +0.35 and +0.60 / +0.61 to +0.27 and +0.58. The whole
+CI run of c34488b (XMh at 1.1u, new operating-point guesses): 240 of 240
+fire at 1 PE, none at 0.3 PE (lowest 0.355 PE, ss_cold B; highest 0.967,
+ss_cold A), spread 0.086 to 0.124 PE, sample 17 at ss_cold A 0.858 PE,
+delay 2.92 ns at ss_hot, hysteresis 0.0484 PE; the hand-run's 0.116 and
+the run's 0.124 PE sigma at ss_cold A were not traced apart.
 
 Jitter bench on the schematics: trip sweeps without an operating point
 ----------------------------------------------------------------------
@@ -816,3 +821,18 @@ codes' gaps did not close (ff_cold, B: no trip at 12, 0.30 PE at 17,
 
 Fix: open; the schematic column of jitter and noise_pe has no value at
 those points.
+
+Jitter bench at ss_cold, range A: no operating point at a try's code
+--------------------------------------------------------------------
+Cause: with the 0.26u clamp, the whole CI run of 048fe89 gave no jitter
+and no noise_pe figure at ss_cold in range A: the op at the first try's
+code (16) failed through gmin and source stepping on the extracted
+netlist, though code 21's op had converged.
+
+Fix: the jitter deck includes mc's operating-point guesses
+(lib/mc_nodeset.inc, code 21 at the same supply and range): the op at
+code 16 converges, and the run gives 79 ps and 0.044 PE there
+(hand-run, extracted); the eight locked points all give figures
+(signoff sim, c34488b). On the schematics the trip sweep still loses its
+operating point at ss_hot (A, B) and ff_cold (B) (make schematic-sweep
+at c34488b), as in the entry above.
